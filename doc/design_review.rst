@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by three reviewers who had no part in it. Each
+looked for one kind of failure (ordinary operation, limits and mode changes, budgets) by hand
+calculation from the SG13G2 process specification and the standard-cell Liberty. The findings
+below were fixed in the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Test exists
+   * - R1
+     - serious
+     - Back-to-back writes of word 7 and word 8 at ff and ss. Inputs changed at the clock edge
+       while the word line was still open, so word 7 took part of word 8's data. A decoder change
+       from 0111 to 1000 could pulse word 0 or 15, and a late key could discharge ``m1``.
+     - ``pre`` rises 1 ns before the clock edge. Inputs change only while ``pre`` is high, with
+       2 ns of setup and 1 ns of hold. Word line only during evaluate.
+     - ``pattern`` writes the words in address order (word 7 then word 8) and, in two cycles, takes
+       its inputs 0.3 ns early (0.7 ns after ``pre`` rises), at every corner.
+     - yes
+   * - R2
+     - serious
+     - The test sequence flipped bit ``w mod 4`` and similar, always even for even words, so a
+       compare device stuck at match passed.
+     - Each phase searches both stored values with every bit flipped in turn (32 searches).
+     - logic bench with a defective word injected into the model at every bit position
+     - no (sequencer not built)
+   * - R3
+     - serious
+     - The test mode never ran on transistors. A write driver enabled by ``we`` instead of the
+       selected enable wrote nothing in test mode.
+     - One selected write enable ``we_sel`` drives all three drivers. Self-test bench on the
+       transistor core.
+     - ``we_sel`` is in ``pre_driver`` and drives every driver now. The selftest bench waits for
+       the sequencer.
+     - no (sequencer not built)
+   * - R4
+     - serious
+     - CI time. The array was budgeted far below its real simulation cost.
+     - CI table rebased, shorter precharge phases outside ``search``, no run over 15 minutes,
+       ``search`` split if needed, array cycle time measured first.
+     - Array cycle time and the CI wall and processor time, measured and written in the README.
+     - yes
+   * - R5
+     - serious
+     - Delay at ss and 1.08 V came to 1.55 to 1.65 ns with the first budget.
+     - Wide segment 2 stacks, replica at twice the real discharge, ``evl`` in one strong stage,
+       set-reset flag latch, 150 ps of margin.
+     - ``delay`` on the schematic row with its drivers at ss, -20 and 85 C.
+     - yes
+   * - R6
+     - serious
+     - ``ml_hold`` with 16 searches against one word used only one stack of every ``cam_xor``.
+     - 32 searches, every bit against a stored word and against its complement.
+     - ``ml_hold``
+     - yes
+   * - R7
+     - minor
+     - A flag latch closing after ``pch_n`` fell let a case 6 word latch a false match.
+     - ``lat`` closes first, ``en3`` is forced low from ``evl``, then ``pch_n`` precharges.
+     - ``word_cases`` and ``pattern`` read every flag at the end of the following precharge, after
+       ``lat`` has closed and the match line has been precharged again.
+     - yes
+   * - R8
+     - minor
+     - ``sl_driver`` forced the search lines low on ``we`` and not on the selected enable.
+     - ``we_sel`` drives every driver.
+     - selftest bench with ``we`` held high
+     - no (sequencer not built)
+   * - R9
+     - minor
+     - Bitline precharge gated by ``pre`` fought the write driver and cost about 0.1 pJ a cycle.
+     - Precharge held on through searches and every precharge phase, released only in a write
+       cycle's evaluate phase.
+     - ``wr_driver`` as built; ``pattern`` (writes) and ``search`` (energy).
+     - yes
+   * - R10
+     - minor
+     - ``test_en`` rising inside a flip-flop's recovery time released the sequencer's registers in
+       different cycles.
+     - Asynchronous reset released through two flip-flops, clock gate on the synchronised enable.
+     - logic bench with ``test_en`` rising at every phase of ``clk``
+     - no (sequencer not built)
+   * - R11
+     - minor
+     - Search energy under-counted the precharge and clock nets and the search lines.
+     - Energy budget rebased with real loads.
+     - ``search`` on the whole core with 15 fF on every match pin.
+     - yes
+   * - R12
+     - minor
+     - An analog configuration cannot include the locked limits, and the cap corner moves only the
+       kit's capacitors and ``cparasitic``.
+     - The drawn row gets its own configuration and limits. Schematic wire loads use
+       ``cparasitic``.
+     - Wire loads of ``hawcam_row`` are ``cparasitic``. The configuration of the drawn row waits
+       for its layout.
+     - partly (no layout yet)

@@ -1,0 +1,75 @@
+#!/usr/bin/env tclsh
+# usage: tclsh gen/core.tcl [CELLDIR] [OUTDIR]
+#
+# Writes the driver cells to hawcam_drivers.spice, and hawcam_array and hawcam_core to
+# hawcam_core.spice. hawcam_row comes from its own file, so that a drawn and extracted row can
+# replace it.
+
+source [file join [file dirname [info script]] spicelib.tcl]
+
+set celldir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/cells"}]
+set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build"}]
+
+set drivers {sl_driver wr_driver wl_driver pre_driver}
+set cells [spicelib::collect $celldir $drivers]
+foreach name $drivers {
+    set port($name) [spicelib::ports [dict get $cells $name]]
+}
+
+proc bus {name width} {
+    set nets {}
+    for {set i 0} {$i < $width} {incr i} {
+        lappend nets $name$i
+    }
+    return $nets
+}
+
+set lines {}
+dict for {name text} $cells {
+    lappend lines $text ""
+}
+spicelib::write [file join $outdir hawcam_drivers.spice] [join $lines \n]
+
+set lines {}
+
+# array
+set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
+lappend lines ".subckt hawcam_array [join [concat [bus wl 16] $columns lat evl pch_n [bus match 16] vdd vss]]"
+for {set w 0} {$w < 16} {incr w} {
+    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"
+}
+lappend lines ".ends hawcam_array" ""
+
+# core
+set coreports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
+    [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] vdd vss]
+lappend lines ".subckt hawcam_core [join $coreports]"
+
+lappend lines [spicelib::instance xpre pre_driver $port(pre_driver) [dict create \
+    pre pre we we t_we t_we test_sel test_sel lat lat evl evl pch_n pch_n we_sel we_sel \
+    vdd vdd vss vss]]
+
+for {set i 0} {$i < 16} {incr i} {
+    lappend lines [spicelib::instance xsl$i sl_driver $port(sl_driver) [dict create \
+        key key$i t_key t_key$i test_sel test_sel we_sel we_sel sl sl$i slb slb$i \
+        vdd vdd vss vss]]
+    lappend lines [spicelib::instance xwr$i wr_driver $port(wr_driver) [dict create \
+        data wr_data$i t_data t_data$i test_sel test_sel we_sel we_sel evl evl \
+        bl bl$i blb blb$i vdd vdd vss vss]]
+}
+
+# the decoder's bus pins are named like wr_addr[3] in its netlist
+set connections [dict create test_sel test_sel we_sel we_sel evl evl vdd vdd vss vss]
+for {set i 0} {$i < 4} {incr i} {
+    dict set connections "wr_addr\[$i\]" wr_addr$i
+    dict set connections "t_addr\[$i\]" t_addr$i
+}
+for {set i 0} {$i < 16} {incr i} {
+    dict set connections "wl\[$i\]" wl$i
+}
+lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
+
+lappend lines "xarray [join [concat [bus wl 16] $columns lat evl pch_n [bus match 16] vdd vss]] hawcam_array"
+lappend lines ".ends hawcam_core" ""
+
+spicelib::write [file join $outdir hawcam_core.spice] [join $lines \n]

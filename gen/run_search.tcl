@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# usage: tclsh gen/run_search.tcl [PARTS]
+#
+# Runs the search decks side by side, one ngspice thread each in a folder of its own, with the
+# sign-off tool's models and row netlist, then prints their energy, power and flags.
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "run_search.tcl: $name is not set"
+        exit 2
+    }
+}
+set parts [expr {[llength $argv] > 0 ? [lindex $argv 0] : 4}]
+set root [pwd]
+
+proc deck_for {part} {
+    global env root
+    set in [open [file join $root build benches search$part.sp]]
+    set lines [split [read $in] \n]
+    close $in
+    set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            # the tool's netlist stands in for the row
+            if {[file tail $path] eq "hawcam_row.spice"} {
+                set line ".include $env(SIGNOFF_NETLIST)"
+            } else {
+                set line ".include [file join $root $path]"
+            }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+set running 0
+proc finished {channel part} {
+    global running status
+    if {![eof $channel]} {
+        read $channel
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status($part) [expr {[catch {close $channel}] ? "failed" : "ok"}]
+    incr running -1
+}
+
+for {set part 0} {$part < $parts} {incr part} {
+    set folder [file join $env(SIGNOFF_DIR) part$part]
+    file mkdir $folder
+    set out [open [file join $folder run.sp] w]
+    puts $out [deck_for $part]
+    close $out
+    set channel [open "|sh -c {cd '$folder' && ngspice -b run.sp > run.log 2>&1}" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finished $channel $part]
+    incr running
+}
+while {$running > 0} {
+    vwait running
+}
+
+set pairs {}
+set failed 0
+for {set part 0} {$part < $parts} {incr part} {
+    set folder [file join $env(SIGNOFF_DIR) part$part]
+    set log [file join $folder run.log]
+    set errors {}
+    if {[file exists $log]} {
+        set in [open $log]
+        foreach line [split [read $in] \n] {
+            if {[regexp -nocase {^\s*error\M} $line]} {
+                lappend errors $line
+            }
+        }
+        close $in
+    }
+    if {$status($part) ne "ok" || [llength $errors] > 0} {
+        puts stderr "run_search.tcl: part $part failed: [lindex $errors 0] (see $log)"
+        set failed 1
+        continue
+    }
+    lappend pairs [file join $folder search$part.txt] [file join $root build benches search$part.window]
+}
+if {$failed} {
+    exit 1
+}
+
+puts [exec tclsh [file join $root meas energy.tcl] {*}$pairs]
+for {set part 0} {$part < $parts} {incr part} {
+    set report [exec tclsh [file join $root meas flags.tcl] \
+        [file join $env(SIGNOFF_DIR) part$part search$part.txt] \
+        [file join $root build benches search$part.expect]]
+    # one count for the whole bench
+    foreach line [split $report \n] {
+        if {[regexp {^wrong_flags\s*=\s*(\S+)} $line -> count]} {
+            lappend counts $count
+        } else {
+            puts $line
+        }
+    }
+}
+puts "wrong_flags = [tcl::mathop::+ {*}$counts]"

@@ -98,8 +98,8 @@ proc deck_head {title includes} {
     return $lines
 }
 
-proc deck_tail {stop_ns saves datafile} {
-    return [list "" ".control" "save [join $saves]" "tran 100p [ns $stop_ns] 0 500p" \
+proc deck_tail {stop_ns saves datafile {max_step 500p}} {
+    return [list "" ".control" "save [join $saves]" "tran 100p [ns $stop_ns] 0 $max_step" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "wrdata $datafile [join [lmap s $saves {data_name $s}]]" ".endc" ".end" ""]
 }
@@ -231,7 +231,8 @@ for {set i 0} {$i < 16} {incr i} {
     lappend lines "xsl$i key$i t_key$i test_sel we_sel sl$i slb$i vdd 0 sl_driver"
 }
 lappend lines {*}[row_lines $timed 0] {*}[row_instance]
-lappend lines {*}[deck_tail $stop {vdd pre match} delay.txt]
+# fine steps, so the crossings are not interpolated across 100 ps
+lappend lines {*}[deck_tail $stop {vdd pre match} delay.txt 10p]
 write_file $outdir/delay.sp [join $lines \n]
 write_file $outdir/delay.expect "supply v(vdd)\ntrig v(pre) fall 3\ntarg v(match) rise\n"
 

@@ -7,8 +7,8 @@ E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=lat}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=pch_n}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=ml}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=t1}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=t2}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=t0}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=t1}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=nl}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=en3}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=match}
@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pch_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ml}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {ml in 3 ns} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mpre_t1
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mpre_s3
 l=0.13u
 w=0.3u
 ng=1
@@ -37,10 +37,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 190 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 220 0 0 {name=l6 sig_type=std_logic lab=pch_n}
-C {lab_pin.sym} 20 250 0 1 {name=l7 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 20 250 0 1 {name=l7 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 20 220 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {small: node only} 90 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mpre_t2
+T {small: internal node, no charge sharing onto ml} 90 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Mpre_t0
 l=0.13u
 w=0.3u
 ng=1
@@ -50,10 +50,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 410 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l10 sig_type=std_logic lab=pch_n}
-C {lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 20 440 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {small: node only} 90 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mpre_t3
+T {small: internal node, no charge sharing onto ml} 90 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mpre_t1
 l=0.13u
 w=0.3u
 ng=1
@@ -63,9 +63,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 630 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l14 sig_type=std_logic lab=pch_n}
-C {lab_pin.sym} 20 690 0 1 {name=l15 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 20 690 0 1 {name=l15 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 20 660 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {small: node only} 90 650 0 0 0.2 0.2 {}
+T {small: internal node, no charge sharing onto ml} 90 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=Mn_nl
 l=0.13u
 w=2u
@@ -74,11 +74,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -30 0 1 {name=l17 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 440 -30 0 1 {name=l17 sig_type=std_logic lab=ml}
 C {lab_pin.sym} 400 0 0 0 {name=l18 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 440 30 0 1 {name=l19 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 440 30 0 1 {name=l19 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 440 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {stack device on nl} 510 -10 0 0 0.2 0.2 {}
+T {top of the stack, against charge sharing onto ml} 510 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=Mn_en3
 l=0.13u
 w=2u
@@ -87,11 +87,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 190 0 1 {name=l21 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 440 190 0 1 {name=l21 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 440 250 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 250 0 1 {name=l23 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 440 220 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {stack footer on en3} 510 210 0 0 0.2 0.2 {}
+T {late input above the bit stacks: fast once en3 rises} 510 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mp_sense
 l=0.13u
 w=2u
@@ -185,8 +185,8 @@ C {lab_pin.sym} 1280 660 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {clocked input, fast flag_n fall} 1350 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 880 0 0 {name=Mn_set2
 l=0.13u
-w=1.2u
-ng=1
+w=2.4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -198,8 +198,8 @@ C {lab_pin.sym} 1280 880 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {clocked input, fast flag_n fall} 1350 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Mn_set1
 l=0.13u
-w=1.2u
-ng=1
+w=2.4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -289,7 +289,7 @@ C {lab_pin.sym} 2120 660 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {feedback, off while open} 2190 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mp_out
 l=0.13u
-w=3u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -299,7 +299,7 @@ C {lab_pin.sym} 2540 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 0 0 0 {name=l86 sig_type=std_logic lab=flag_n}
 C {lab_pin.sym} 2540 30 0 1 {name=l87 sig_type=std_logic lab=match}
 C {lab_pin.sym} 2540 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {15 fF in 60 ps} 2610 -10 0 0 0.2 0.2 {}
+T {15 fF and the pin wire in 60 ps} 2610 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 220 0 0 {name=Mn_out
 l=0.13u
 w=1.5u

@@ -82,8 +82,8 @@ C {lab_pin.sym} 440 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {3x the chain width} 510 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=Mfoot2
 l=0.13u
-w=4u
-ng=4
+w=8u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -92,7 +92,7 @@ C {lab_pin.sym} 440 190 0 1 {name=l21 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 440 250 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {sinks nl and vg in 170 ps at ss} 510 210 0 0 0.2 0.2 {}
+T {nl to mid supply 310 ps after en2 at ss} 510 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mp_en2
 l=0.13u
 w=2u
@@ -134,7 +134,7 @@ C {lab_pin.sym} 860 440 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {weak: holds leakage only} 930 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=Mrep1
 l=0.13u
-w=0.36u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,10 +144,10 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l37 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1240 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 30 0 1 {name=l39 sig_type=std_logic lab=rep_mid}
 C {lab_pin.sym} 1280 0 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {replica, 2x slower than a 1 um stack} 1350 -10 0 0 0.2 0.2 {}
+T {replica: rep falls 1.6x slower than nl at ss} 1350 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=Mrep2
 l=0.13u
-w=0.36u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1280 190 0 1 {name=l41 sig_type=std_logic lab=rep_mid}
 C {lab_pin.sym} 1240 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 250 0 1 {name=l43 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1280 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {replica, 2x slower than a 1 um stack} 1350 210 0 0 0.2 0.2 {}
+T {replica: rep falls 1.6x slower than nl at ss} 1350 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=Mdummy_on[9:0]
 l=0.13u
 w=1u
@@ -210,20 +210,59 @@ C {lab_pin.sym} 1240 1100 0 0 {name=l58 sig_type=std_logic lab=10*vss}
 C {lab_pin.sym} 1280 1130 0 1 {name=l59 sig_type=std_logic lab=10*vg}
 C {lab_pin.sym} 1280 1100 0 1 {name=l60 sig_type=std_logic lab=10*vss}
 T {copies of the 10 stacks whose data device is off} 1350 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mp_rep
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mp_evl
 l=0.13u
-w=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 0 0 0 {name=l94 sig_type=std_logic lab=evl}
+C {lab_pin.sym} 1700 30 0 1 {name=l95 sig_type=std_logic lab=evl_b}
+C {lab_pin.sym} 1700 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {local evl inverter, 2 fF load} 1750 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=Mn_evl
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 190 0 1 {name=l97 sig_type=std_logic lab=evl_b}
+C {lab_pin.sym} 1660 220 0 0 {name=l98 sig_type=std_logic lab=evl}
+C {lab_pin.sym} 1700 250 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 220 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {local evl inverter, 2 fF load} 1750 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mp_nor1
+l=0.13u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -30 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 0 0 0 {name=l62 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 1700 30 0 1 {name=l63 sig_type=std_logic lab=rep_n}
-C {lab_pin.sym} 1700 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {rep detector, trips near mid supply} 1770 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=Mn_rep
+C {lab_pin.sym} 2120 -30 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l102 sig_type=std_logic lab=evl_b}
+C {lab_pin.sym} 2120 30 0 1 {name=l103 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 2120 0 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {NOR pull-up: en3 rises 190 ps after rep} 2170 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mp_nor2
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 190 0 1 {name=l105 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 2080 220 0 0 {name=l106 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2120 250 0 1 {name=l107 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2120 220 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {NOR pull-up: en3 rises 190 ps after rep} 2170 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_nor1
 l=0.13u
 w=0.15u
 ng=1
@@ -231,86 +270,21 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 190 0 1 {name=l65 sig_type=std_logic lab=rep_n}
-C {lab_pin.sym} 1660 220 0 0 {name=l66 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 1700 250 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 220 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {rep detector, trips near mid supply} 1770 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mp_and1
+C {lab_pin.sym} 2120 410 0 1 {name=l109 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2080 440 0 0 {name=l110 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2120 470 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 440 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {minimum: rep is high until the timer ends} 2170 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 660 0 0 {name=Mn_nor2
 l=0.13u
-w=0.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 0 0 0 {name=l70 sig_type=std_logic lab=rep_n}
-C {lab_pin.sym} 2120 30 0 1 {name=l71 sig_type=std_logic lab=en3_n}
-C {lab_pin.sym} 2120 0 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {gates en3 with evl} 2190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mp_and2
-l=0.13u
-w=0.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 190 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 220 0 0 {name=l74 sig_type=std_logic lab=evl}
-C {lab_pin.sym} 2120 250 0 1 {name=l75 sig_type=std_logic lab=en3_n}
-C {lab_pin.sym} 2120 220 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {gates en3 with evl} 2190 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_and1
-l=0.13u
-w=1.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 410 0 1 {name=l77 sig_type=std_logic lab=en3_n}
-C {lab_pin.sym} 2080 440 0 0 {name=l78 sig_type=std_logic lab=rep_n}
-C {lab_pin.sym} 2120 470 0 1 {name=l79 sig_type=std_logic lab=and_mid}
-C {lab_pin.sym} 2120 440 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {fast falling en3_n} 2190 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 660 0 0 {name=Mn_and2
-l=0.13u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 630 0 1 {name=l81 sig_type=std_logic lab=and_mid}
-C {lab_pin.sym} 2080 660 0 0 {name=l82 sig_type=std_logic lab=evl}
-C {lab_pin.sym} 2120 690 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 660 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {fast falling en3_n} 2190 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mp_en3
-l=0.13u
-w=3u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2540 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2500 0 0 0 {name=l86 sig_type=std_logic lab=en3_n}
-C {lab_pin.sym} 2540 30 0 1 {name=l87 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2540 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {drives en3 wire, 15 fF} 2610 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 220 0 0 {name=Mn_en3
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2540 190 0 1 {name=l89 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2500 220 0 0 {name=l90 sig_type=std_logic lab=en3_n}
-C {lab_pin.sym} 2540 250 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2540 220 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {drives en3 wire, 15 fF} 2610 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 630 0 1 {name=l113 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2080 660 0 0 {name=l114 sig_type=std_logic lab=evl_b}
+C {lab_pin.sym} 2120 690 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 660 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {forces en3 low as soon as evl falls} 2170 650 0 0 0.2 0.2 {}

@@ -1,8 +1,9 @@
 # estimated row floorplan for schematic wire loads
 #
-# Left to right a row holds bits 0 to 3, seg_ctrl, bits 4 to 15 and ml_sense. The column nets
-# (bit lines, search lines) and the control trunks (lat, evl, pch_n at both controller columns)
-# run vertically and each row carries one row height of them. Wires are taken as 0.2 fF/um, a
+# Left to right a row holds bits 0 to 3, seg_ctrl, bits 4 to 15 and ml_sense; the rep detector
+# of seg_ctrl (evl inverter and NOR) sits beside ml_sense at the end of the replica line. The
+# column nets (bit lines, search lines) and the control trunks (lat, evl, pch_n at both
+# controller columns) run vertically and each row carries one row height of them. Wires are taken as 0.2 fF/um, a
 # minimum-width Metal2/Metal3 line between neighbours.
 
 namespace eval floorplan {
@@ -48,12 +49,13 @@ proc floorplan::row_wires {} {
     dict set wires vg $seg2_um
     dict set wires rep $to_sense_um
     dict set wires en2 [expr {$ctrl_width_um / 2.0}]
-    dict set wires en3 $to_sense_um
+    # the rep detector (evl inverter and NOR) sits at the sense end of the replica line
+    dict set wires en3 [expr {2 * $bit_pitch_um}]
 
     # segment 3
     dict set wires ml [expr {2 * $bit_pitch_um}]
+    dict set wires t0 $bit_pitch_um
     dict set wires t1 $bit_pitch_um
-    dict set wires t2 $bit_pitch_um
     dict set wires match [expr {$sense_width_um / 2.0}]
     return $wires
 }

@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Failures met while the schematic row and its benches were brought up, with their cause and fix.
+Delays are at ss, 1.08 V and -20 C unless stated.
+
+Compare cells
+-------------
+
+``cam_xor`` stack too slow
+   A single-finger segment 2 stack took 205 ps to pull ``nl`` to mid supply. Two fingers of the
+   same width cut the drain capacitance on ``nl`` and brought it to 189 ps.
+
+Store node disturbed by the search line
+   With the search-line device at the ``nl`` end of the stack, every search coupled a 115 mV dip
+   onto the store node. The data device now sits at the ``nl`` end and the search-line device at
+   the ``vg`` end.
+
+Segment 1 chain too slow
+   A 0.6 um NAND chain took 305 ps to discharge ``m1``. The chain devices were widened to 1 um.
+
+Segment controller
+------------------
+
+``evl`` edge too slow
+   ``evl`` rose 308 ps after ``pre`` fell through two inverters sized for area. The pre-driver now
+   drives it from one split-gate stage.
+
+``pch_n`` followed ``evl``
+   The pull-up of ``pch_n`` sat behind the ``evl`` stage, so ``pch_n`` rose with ``evl`` and the
+   precharge overlapped the start of evaluate. The pull-up was moved onto the pin.
+
+``en3`` gate too slow
+   An ``en3`` path of three gates (inverter, NAND with ``evl``, inverter) took 0.5 ns after
+   ``rep`` crossed mid supply. It was replaced by a NOR of ``rep`` and a local ``evl``
+   inverter, which still forces ``en3`` low as soon as ``evl`` falls.
+
+``en3`` wire load
+   With the detector beside the footers, ``en3`` crossed the whole of segment 2 (12.8 fF) to the
+   sense stack. The detector now sits at the sense end of the replica line, so ``rep`` carries the
+   long wire (its own discharge is timed by the replica anyway) and ``en3`` sees about 2 fF.
+
+Replica margin against the real discharge
+   The replica stack at 0.36 um gave ``en3`` 2.6 times the real discharge time of ``nl`` and a
+   row delay of 1.92 ns. At 0.5 um the ratio is 2.0 and the delay 1.50 ns, at 0.72 um 1.6 and
+   1.33 ns. The lowest match line of ``ml_hold`` at ss stayed at 1.03 V for all three widths, and
+   at 0.72 um it stayed above 1.02 V over 20 mismatch samples at ss and fs (85 C), so 0.72 um was
+   kept.
+
+Match-line sense
+----------------
+
+``en3`` at the bottom of the segment 3 stack
+   With ``en3`` on the device next to ground, the segment 3 stack added 240 ps after ``en3`` rose,
+   because the internal nodes above it had to discharge first. The stack was reordered.
+
+Charge sharing with ``en3`` at the top
+   With the ``en3`` device next to ``ml``, a word whose segment 2 mismatched (``nl`` low) but
+   whose segment 3 matched shared ``ml`` onto the precharged nodes below as soon as ``en3`` rose.
+   The ``nl`` device now sits at the top and ``en3`` below it, with the two bit stacks under both.
+
+Set-reset latch input
+   The latch input stack (1.2 um) and the output buffer (3 um) together took 190 ps from ``ml`` to
+   ``match``. They were widened to 2.4 um and 4 um.
+
+Write and array timing
+----------------------
+
+Word line open into precharge
+   The word line closed 1.9 ns after ``pre`` rose, so the next address could write the old data.
+   It now closes 0.92 ns after ``pre`` rises, ahead of the first input change at 1 ns.
+
+Bit-line precharge back on during a write
+   The bit-line precharge returned while the word line was still high and wrote a 1 into the
+   cell being written with a 0. The write now ends four gate stages after ``evl`` falls, before
+   the precharge returns.
+
+Netlist generator
+-----------------
+
+Lost ports on continuation lines
+   xschem continues a long pin list on commented ``*+`` lines, and the netlist script dropped the
+   ports of ``wl_driver`` that stood there. It now joins them onto the ``.subckt`` line.
+
+Numbers that are not numbers
+   Tcl's ``string is double`` accepts ``nan``, ``inf`` and hexadecimal. The measurement readers
+   now accept only decimal numbers, so a garbled waveform file fails.
+
+Benches
+-------
+
+Print step too fine
+   A 20 ps print step tripled the simulation time of the array benches and added nothing to
+   the figures. The benches print on the simulator's own steps.
+
+Delay crossings interpolated
+   With a 500 ps maximum step, the delay bench returned output points 100 to 170 ps apart around
+   the flag edge, so the crossing was interpolated across a whole step. The delay bench now runs
+   with a 10 ps maximum step.

@@ -158,58 +158,58 @@ C {lab_pin.sym} 1240 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 250 0 1 {name=l43 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1280 220 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {replica: rep falls 1.6x slower than nl at ss} 1350 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=Mdummy_on[9:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=Mdummy_on
 l=0.13u
-w=1u
-ng=2
+w=10u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=10*rep}
-C {lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=10*vdd}
-C {lab_pin.sym} 1280 470 0 1 {name=l47 sig_type=std_logic lab=dummy_on[9:0]}
-C {lab_pin.sym} 1280 440 0 1 {name=l48 sig_type=std_logic lab=10*vss}
-T {copies of the 10 stacks whose data device is on} 1350 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 660 0 0 {name=Mdummy_on_low[9:0]
+C {lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 470 0 1 {name=l47 sig_type=std_logic lab=dummy_on}
+C {lab_pin.sym} 1280 440 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {load of the 10 stacks whose data device is on, as one device} 1350 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 660 0 0 {name=Mdummy_on_low
 l=0.13u
-w=1u
-ng=2
+w=10u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 630 0 1 {name=l49 sig_type=std_logic lab=dummy_on[9:0]}
-C {lab_pin.sym} 1240 660 0 0 {name=l50 sig_type=std_logic lab=10*vss}
-C {lab_pin.sym} 1280 690 0 1 {name=l51 sig_type=std_logic lab=10*vg}
-C {lab_pin.sym} 1280 660 0 1 {name=l52 sig_type=std_logic lab=10*vss}
-T {copies of the 10 stacks whose data device is on} 1350 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 880 0 0 {name=Mdummy_off[9:0]
+C {lab_pin.sym} 1280 630 0 1 {name=l49 sig_type=std_logic lab=dummy_on}
+C {lab_pin.sym} 1240 660 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 690 0 1 {name=l51 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 660 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {load of the 10 stacks whose data device is on, as one device} 1350 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 880 0 0 {name=Mdummy_off
 l=0.13u
-w=1u
-ng=2
+w=10u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 850 0 1 {name=l53 sig_type=std_logic lab=10*rep}
-C {lab_pin.sym} 1240 880 0 0 {name=l54 sig_type=std_logic lab=10*vss}
-C {lab_pin.sym} 1280 910 0 1 {name=l55 sig_type=std_logic lab=dummy_off[9:0]}
-C {lab_pin.sym} 1280 880 0 1 {name=l56 sig_type=std_logic lab=10*vss}
-T {copies of the 10 stacks whose data device is off} 1350 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Mdummy_off_low[9:0]
+C {lab_pin.sym} 1280 850 0 1 {name=l53 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1240 880 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 910 0 1 {name=l55 sig_type=std_logic lab=dummy_off}
+C {lab_pin.sym} 1280 880 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {load of the 10 stacks whose data device is off, as one device} 1350 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Mdummy_off_low
 l=0.13u
-w=1u
-ng=2
+w=10u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1070 0 1 {name=l57 sig_type=std_logic lab=dummy_off[9:0]}
-C {lab_pin.sym} 1240 1100 0 0 {name=l58 sig_type=std_logic lab=10*vss}
-C {lab_pin.sym} 1280 1130 0 1 {name=l59 sig_type=std_logic lab=10*vg}
-C {lab_pin.sym} 1280 1100 0 1 {name=l60 sig_type=std_logic lab=10*vss}
-T {copies of the 10 stacks whose data device is off} 1350 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 1070 0 1 {name=l57 sig_type=std_logic lab=dummy_off}
+C {lab_pin.sym} 1240 1100 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1130 0 1 {name=l59 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 1100 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {load of the 10 stacks whose data device is off, as one device} 1350 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mp_evl
 l=0.13u
 w=0.5u

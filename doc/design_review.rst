@@ -53,7 +53,9 @@ below were fixed in the plan. No limit was eased.
      - serious
      - Delay at ss and 1.08 V came to 1.55 to 1.65 ns with the first budget.
      - Wide segment 2 stacks, replica at twice the real discharge, ``evl`` in one strong stage,
-       set-reset flag latch, 150 ps of margin.
+       set-reset flag latch, 150 ps of margin. The built row runs its replica at 1.6 times the
+       real discharge, because the lowest match line did not move between 2.6 and 1.6 times (see
+       Design failures, segment controller).
      - ``delay`` on the schematic row with its drivers at ss, -20 and 85 C.
      - yes
    * - R6

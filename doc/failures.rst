@@ -82,6 +82,13 @@ Lost ports on continuation lines
    xschem continues a long pin list on commented ``*+`` lines, and the netlist script dropped the
    ports of ``wl_driver`` that stood there. It now joins them onto the ``.subckt`` line.
 
+Array left unpowered
+   The first whole-core run gave no match flag at all and drew 1 mA at its operating point. The
+   rows sat in an array subcircuit of 101 pins, and ngspice 45 renames a node called like a
+   parameter (``vdd``) to ``{vdd}`` on an instance line of more than 100 nodes inside a
+   subcircuit, so every row hung on a floating supply near 0.25 V. The rows are now placed in
+   hawcam_core directly, and no instance line inside a subcircuit has more than 100 nodes.
+
 Numbers that are not numbers
    Tcl's ``string is double`` accepts ``nan``, ``inf`` and hexadecimal. The measurement readers
    now accept only decimal numbers, so a garbled waveform file fails.

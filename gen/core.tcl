@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh gen/core.tcl [CELLDIR] [OUTDIR]
 #
-# Writes the driver cells to hawcam_drivers.spice, and hawcam_array and hawcam_core to
-# hawcam_core.spice. hawcam_row comes from its own file, so that a drawn and extracted row can
+# Writes the driver cells to hawcam_drivers.spice, and hawcam_core to hawcam_core.spice. hawcam_row comes from its own file, so that a drawn and extracted row can
 # replace it.
 
 source [file join [file dirname [info script]] spicelib.tcl]
@@ -31,14 +30,6 @@ dict for {name text} $cells {
 spicelib::write [file join $outdir hawcam_drivers.spice] [join $lines \n]
 
 set lines {}
-
-# array
-set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
-lappend lines ".subckt hawcam_array [join [concat [bus wl 16] $columns lat evl pch_n [bus match 16] vdd vss]]"
-for {set w 0} {$w < 16} {incr w} {
-    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"
-}
-lappend lines ".ends hawcam_array" ""
 
 # core
 set coreports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
@@ -69,7 +60,13 @@ for {set i 0} {$i < 16} {incr i} {
 }
 lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
 
-lappend lines "xarray [join [concat [bus wl 16] $columns lat evl pch_n [bus match 16] vdd vss]] hawcam_array"
+# The rows sit in the core directly. Inside a subcircuit, ngspice 45 turns a node named like a
+# parameter (vdd) into {vdd} on an instance line of more than 100 nodes, and an array subcircuit
+# of 101 pins was left unpowered that way.
+set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
+for {set w 0} {$w < 16} {incr w} {
+    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"
+}
 lappend lines ".ends hawcam_core" ""
 
 spicelib::write [file join $outdir hawcam_core.spice] [join $lines \n]

@@ -4,16 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=lat}
-C {ipin.sym} -400 -360 0 0 {name=p2 lab=pch_n}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=ml}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=t0}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=t1}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=nl}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=en3}
-C {opin.sym} -400 -120 0 0 {name=p8 lab=match}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 -440 0 0 {name=p1 lab=lat}
+C {ipin.sym} -400 -400 0 0 {name=p2 lab=pch_n}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=evl}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=ml}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=t0}
+C {iopin.sym} -400 -240 0 0 {name=p6 lab=t1}
+C {iopin.sym} -400 -200 0 0 {name=p7 lab=f3}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=nl}
+C {ipin.sym} -400 -120 0 0 {name=p9 lab=en3}
+C {opin.sym} -400 -80 0 0 {name=p10 lab=match}
+C {iopin.sym} -400 -40 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 0 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpre_ml
 l=0.13u
 w=0.6u
@@ -313,3 +315,16 @@ C {lab_pin.sym} 2500 220 0 0 {name=l90 sig_type=std_logic lab=flag_n}
 C {lab_pin.sym} 2540 250 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 220 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {15 fF in 60 ps} 2610 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 440 0 0 {name=Mfoot3
+l=0.13u
+w=3u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 410 0 1 {name=l93 sig_type=std_logic lab=f3}
+C {lab_pin.sym} 400 440 0 0 {name=l94 sig_type=std_logic lab=evl}
+C {lab_pin.sym} 440 470 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 440 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {open in precharge, so t0 and t1 charge without a path to ground} 510 430 0 0 0.2 0.2 {}

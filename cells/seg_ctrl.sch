@@ -79,7 +79,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l17 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 400 0 0 0 {name=l18 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 440 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {3x the chain width} 510 -10 0 0 0.2 0.2 {}
+T {2x the chain width} 510 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=Mfoot2
 l=0.13u
 w=8u

@@ -59,6 +59,13 @@ Charge sharing with ``en3`` at the top
    whose segment 3 matched shared ``ml`` onto the precharged nodes below as soon as ``en3`` rose.
    The ``nl`` device now sits at the top and ``en3`` below it, with the two bit stacks under both.
 
+Precharge fighting the segment 3 bit stacks
+   With the bit stacks of bits 14 and 15 at the bottom of the stack and their nodes precharged,
+   every word whose bit 15 matched the new key drew current from the precharge device through
+   its chain device to ground for the whole precharge phase. The core drew up to 1.2 mA while
+   precharging and the first search energy came to 16 pJ. A footer on ``evl`` under the two bit
+   stacks (``f3``) now opens the path during precharge, at 15 ps of row delay.
+
 Set-reset latch input
    The latch input stack (1.2 um) and the output buffer (3 um) together took 190 ps from ``ml`` to
    ``match``. They were widened to 2.4 um and 4 um.
@@ -104,3 +111,13 @@ Delay crossings interpolated
    With a 500 ps maximum step, the delay bench returned output points 100 to 170 ps apart around
    the flag edge, so the crossing was interpolated across a whole step. The delay bench now runs
    with a 10 ps maximum step.
+
+Time step too small in the core
+   The search decks stopped at 1.4 ns with a time step too small at ``pre``, while the 256
+   cells left their symmetric operating point, and one pattern deck stopped the same way at fs.
+   Gear integration runs through, so every transient bench uses it.
+
+Core benches over the time budget
+   With the default sparse solver the core took 394 s for its first 40 ns at tt, and the first
+   CI run took 33 minutes and 207 processor minutes. With ngspice's KLU solver the same 40 ns took
+   94 s with identical waveforms, so every transient bench now selects KLU.

@@ -98,9 +98,10 @@ proc deck_head {title includes} {
     return $lines
 }
 
-# KLU solves the core's matrix about four times faster than the default sparse solver
+# KLU solves the core's matrix about four times faster than the default sparse solver. Gear
+# integration, because the trapezoidal rule stopped the search decks with a time step too small.
 proc deck_tail {stop_ns saves datafile {max_step 500p}} {
-    return [list "" ".control" "save [join $saves]" "option klu" \
+    return [list "" ".control" "save [join $saves]" "option klu" "option method=gear" \
         "tran 100p [ns $stop_ns] 0 $max_step" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "wrdata $datafile [join [lmap s $saves {data_name $s}]]" ".endc" ".end" ""]

@@ -34,7 +34,7 @@ proc floorplan::row_wires {} {
         }
     }
     dict set wires lat $row_height_um
-    dict set wires evl $row_height_um
+    dict set wires evl [expr {2 * $row_height_um}]
     dict set wires pch_n [expr {2 * $row_height_um}]
 
     # segment 1 chain
@@ -56,6 +56,7 @@ proc floorplan::row_wires {} {
     dict set wires ml [expr {2 * $bit_pitch_um}]
     dict set wires t0 $bit_pitch_um
     dict set wires t1 $bit_pitch_um
+    dict set wires f3 [expr {$sense_width_um / 2.0}]
     dict set wires match [expr {$sense_width_um / 2.0}]
     return $wires
 }

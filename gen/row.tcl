@@ -41,9 +41,9 @@ for {set i 4} {$i < 14} {incr i} {
         wl wl bl bl$i blb blb$i sl sl$i slb slb$i nl nl vg vg vdd vdd vss vss]]
 }
 
-# segment 3: ml_sense holds the nl and en3 devices at the top of the stack (ml to t0), the two
-# bit stacks run from t0 down to ground
-set chain [list t0 t1 vss]
+# segment 3: ml_sense holds the nl and en3 devices at the top of the stack (ml to t0) and the
+# footer under the two bit stacks (f3 to ground)
+set chain [list t0 t1 f3]
 for {set i 14} {$i < 16} {incr i} {
     set k [expr {$i - 14}]
     lappend lines [spicelib::instance xbit$i cam_xnor $port(cam_xnor) [dict create \
@@ -54,7 +54,7 @@ for {set i 14} {$i < 16} {incr i} {
 lappend lines [spicelib::instance xctrl seg_ctrl $port(seg_ctrl) [dict create \
     evl evl pch_n pch_n m1 m1 f1 f1 en2 en2 nl nl vg vg rep rep en3 en3 vdd vdd vss vss]]
 lappend lines [spicelib::instance xsense ml_sense $port(ml_sense) [dict create \
-    lat lat pch_n pch_n ml ml t0 t0 t1 t1 nl nl en3 en3 match match vdd vdd vss vss]]
+    lat lat pch_n pch_n evl evl ml ml t0 t0 t1 t1 f3 f3 nl nl en3 en3 match match vdd vdd vss vss]]
 
 # wire loads
 lappend lines ""

@@ -264,6 +264,17 @@ proc core_lines {timed} {
     foreach net [core_bus match 16] {
         lappend lines [spicelib::wire ${net}_load $net $match_load_fF 0]
     }
+
+    # Every cell starts at 0. From the symmetric operating point the 256 cells flipped together
+    # at the first input edge, and the time step collapsed there at fs.
+    lappend lines "" "* cells at 0 before the first write"
+    for {set w 0} {$w < 16} {incr w} {
+        set nodes {}
+        for {set i 0} {$i < 16} {incr i} {
+            lappend nodes "v(xdut.xrow$w.xbit$i.d)=0"
+        }
+        lappend lines ".ic [join $nodes]"
+    }
     return $lines
 }
 

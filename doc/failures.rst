@@ -114,8 +114,10 @@ Delay crossings interpolated
 
 Time step too small in the core
    The search decks stopped at 1.4 ns with a time step too small at ``pre``, while the 256
-   cells left their symmetric operating point, and one pattern deck stopped the same way at fs.
-   Gear integration runs through, so every transient bench uses it.
+   cells left their symmetric operating point (both nodes near 0.57 V) together. Gear
+   integration ran through at tt, but the pattern deck still stopped the same way at fs. The core
+   decks now start every cell at 0 with ``.ic``, ahead of the writes, and every transient bench
+   uses Gear integration.
 
 Core benches over the time budget
    With the default sparse solver the core took 394 s for its first 40 ns at tt, and the first

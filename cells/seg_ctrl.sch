@@ -92,7 +92,7 @@ C {lab_pin.sym} 440 190 0 1 {name=l21 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 440 250 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {nl to mid supply 310 ps after en2 at ss} 510 210 0 0 0.2 0.2 {}
+T {sinks nl and vg: nl at mid supply about 310 ps after en2 at ss} 510 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mp_en2
 l=0.13u
 w=2u
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=l94 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1700 30 0 1 {name=l95 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 1700 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {local evl inverter, 2 fF load} 1750 -10 0 0 0.2 0.2 {}
+T {local evl inverter, drives the NOR alone} 1750 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=Mn_evl
 l=0.13u
 w=0.3u
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1700 190 0 1 {name=l97 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 1660 220 0 0 {name=l98 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1700 250 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 220 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {local evl inverter, 2 fF load} 1750 210 0 0 0.2 0.2 {}
+T {local evl inverter, drives the NOR alone} 1750 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mp_nor1
 l=0.13u
 w=4u
@@ -248,7 +248,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l102 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 2120 30 0 1 {name=l103 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 2120 0 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {NOR pull-up: en3 rises 190 ps after rep} 2170 -10 0 0 0.2 0.2 {}
+T {wide NOR pull-up: en3 drives the sense stack} 2170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mp_nor2
 l=0.13u
 w=4u
@@ -261,7 +261,7 @@ C {lab_pin.sym} 2120 190 0 1 {name=l105 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 2080 220 0 0 {name=l106 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2120 250 0 1 {name=l107 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 2120 220 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {NOR pull-up: en3 rises 190 ps after rep} 2170 210 0 0 0.2 0.2 {}
+T {wide NOR pull-up: en3 drives the sense stack} 2170 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_nor1
 l=0.13u
 w=0.15u

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Failures met while the schematic row and its benches were brought up, with their cause and fix.
-Delays are at ss, 1.08 V and -20 C unless stated.
+The figures come from ``signoff sim`` runs of the bench named in each entry (or of ``delay`` for
+a delay, ``search`` for a current or an energy) on the schematic as it stood when the failure
+was open. Those runs were not kept. Delays are at ss, 1.08 V and -20 C unless stated.
 
 Compare cells
 -------------
@@ -94,7 +96,8 @@ Array left unpowered
    rows sat in an array subcircuit of 101 pins, and ngspice 45 renames a node called like a
    parameter (``vdd``) to ``{vdd}`` on an instance line of more than 100 nodes inside a
    subcircuit, so every row hung on a floating supply near 0.25 V. The rows are now placed in
-   hawcam_core directly, and no instance line inside a subcircuit has more than 100 nodes.
+   hawcam_core directly, and the generators refuse an instance line of more than 100 nodes
+   inside a subcircuit.
 
 Numbers that are not numbers
    Tcl's ``string is double`` accepts ``nan``, ``inf`` and hexadecimal. The measurement readers

@@ -99,7 +99,8 @@ proc deck_head {title includes} {
 }
 
 # KLU solves the core's matrix about four times faster than the default sparse solver. Gear
-# integration, because the trapezoidal rule stopped the search decks with a time step too small.
+# integration is used because the trapezoidal rule stopped the search decks with a time step
+# too small.
 proc deck_tail {stop_ns saves datafile {max_step 500p}} {
     return [list "" ".control" "save [join $saves]" "option klu" "option method=gear" \
         "tran 100p [ns $stop_ns] 0 $max_step" \

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh gen/core.tcl [CELLDIR] [OUTDIR]
 #
-# Writes the driver cells to hawcam_drivers.spice, and hawcam_core to hawcam_core.spice. hawcam_row comes from its own file, so that a drawn and extracted row can
-# replace it.
+# Writes the driver cells to hawcam_drivers.spice, and hawcam_core to hawcam_core.spice.
+# hawcam_row comes from its own file, so that a drawn and extracted row can replace it.
 
 source [file join [file dirname [info script]] spicelib.tcl]
 
@@ -60,9 +60,7 @@ for {set i 0} {$i < 16} {incr i} {
 }
 lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
 
-# The rows sit in the core directly. Inside a subcircuit, ngspice 45 turns a node named like a
-# parameter (vdd) into {vdd} on an instance line of more than 100 nodes, and an array subcircuit
-# of 101 pins was left unpowered that way.
+# rows straight in the core, since an array subcircuit would need 101 pins
 set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
 for {set w 0} {$w < 16} {incr w} {
     lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"

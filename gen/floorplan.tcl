@@ -3,8 +3,8 @@
 # Left to right a row holds bits 0 to 3, seg_ctrl, bits 4 to 15 and ml_sense; the rep detector
 # of seg_ctrl (evl inverter and NOR) sits beside ml_sense at the end of the replica line. The
 # column nets (bit lines, search lines) and the control trunks (lat, evl, pch_n at both
-# controller columns) run vertically and each row carries one row height of them. Wires are taken as 0.2 fF/um, a
-# minimum-width Metal2/Metal3 line between neighbours.
+# controller columns) run vertically and each row carries one row height of them. Wires are
+# taken as 0.2 fF/um, a minimum-width Metal2/Metal3 line between neighbours.
 
 namespace eval floorplan {
     variable bits 16

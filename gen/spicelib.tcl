@@ -70,7 +70,22 @@ proc spicelib::wire {name net fF {ground vss}} {
     return "xc$name $net $ground cparasitic c=[format %.2f $fF]f"
 }
 
+# Inside a subcircuit, ngspice 45 turns a node named like a parameter (vdd) into {vdd} on an
+# instance line of more than 100 nodes and leaves it floating, so such a line is refused.
 proc spicelib::write {path text} {
+    set depth 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            incr depth
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            incr depth -1
+        } elseif {$depth > 0 && [regexp -nocase {^x(\S+)} $line -> name]} {
+            set nodes [expr {[llength [regexp -all -inline {\S+} $line]] - 2}]
+            if {$nodes > 100} {
+                error "instance x$name in $path has $nodes nodes inside a subcircuit (at most 100)"
+            }
+        }
+    }
     file mkdir [file dirname $path]
     set out [open $path w]
     puts -nonewline $out $text

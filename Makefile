@@ -5,9 +5,12 @@ CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 BENCHES := word_cases delay ml_hold pattern search snm
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists benches demo check test signoff pending clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-all: netlists benches
+.PHONY: all cells netlists benches layout extracted plots demo crossings check test signoff pending clean
+
+all: netlists benches layout extracted
 
 cells: $(CELL_NETLISTS)
 
@@ -19,18 +22,46 @@ $(BUILD)/cells/cam_xnor.spice $(BUILD)/cells/cam_xor.spice: cells/cam_store.sch 
 
 netlists: $(BUILD)/hawcam_row.spice $(BUILD)/hawcam_core.spice
 
-$(BUILD)/hawcam_row.spice: $(CELL_NETLISTS) gen/row.tcl gen/floorplan.tcl gen/spicelib.tcl
+$(BUILD)/hawcam_row.spice: $(CELL_NETLISTS) gen/row.tcl gen/spicelib.tcl
 	$(TCLSH) gen/row.tcl $(BUILD)/cells $@
 
-$(BUILD)/hawcam_core.spice: $(CELL_NETLISTS) gen/core.tcl gen/spicelib.tcl
+$(BUILD)/hawcam_core.spice: $(CELL_NETLISTS) gen/core.tcl gen/floorplan.tcl gen/spicelib.tcl
 	$(TCLSH) gen/core.tcl $(BUILD)/cells $(BUILD)
 
-benches: $(BUILD)/benches/.stamp
+benches: $(BENCHES:%=$(BUILD)/benches/.%)
 
-$(BUILD)/benches/.stamp: gen/benches.tcl gen/bench_snm.tcl gen/stim.tcl gen/spicelib.tcl
-	$(TCLSH) gen/benches.tcl $(BUILD)/benches
-	$(TCLSH) gen/bench_snm.tcl $(BUILD)/benches
-	touch $@
+$(BUILD)/benches/.%: gen/bench_%.tcl gen/deck.tcl gen/stim.tcl gen/spicelib.tcl
+	$(TCLSH) $< $(BUILD)/benches
+	@touch $@
+
+# Magic stops a batch script at its first error and still exits 0, so the log and the GDS decide
+layout: $(BUILD)/layout/hawcam_row.gds
+
+$(BUILD)/layout/hawcam_row.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/hawcam_row.tcl \
+		</dev/null >magic.log 2>&1
+	@if grep -q "^Error" $(@D)/magic.log || ! test -s $@; then \
+		echo "layout: Magic failed, see $(@D)/magic.log" >&2; rm -f $@; exit 1; fi
+	@grep "^hawcam_row:" $(@D)/magic.log
+
+# the drawn row as the core benches simulate it, with each device's fingers merged into one
+extracted: $(BUILD)/hawcam_row_extracted.spice
+
+$(BUILD)/hawcam_row_extracted.spice: $(BUILD)/layout/hawcam_row.gds $(BUILD)/hawcam_row.spice gen/merge_fingers.tcl
+	signoff extract signoff/hawcam_row.toml hawcam_row
+	$(TCLSH) gen/merge_fingers.tcl $(BUILD)/extracted/hawcam_row.spice $@
+
+# layout pictures for the documents, committed with this rule as their generator
+PYTHON_EXE ?= python3
+plots: doc/hawcam_row.png doc/hawcam_row_detail.png
+
+doc/hawcam_row.png: $(BUILD)/layout/hawcam_row.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< $@
+
+doc/hawcam_row_detail.png: $(BUILD)/layout/hawcam_row.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< $@ 15 45
 
 # the whole core at typical writing and searching the checkerboard, with its flag vectors
 DEMO_RUN := $(BUILD)/signoff/hawcam.sim.pattern/spec/pattern/tt
@@ -38,6 +69,10 @@ DEMO_RUN := $(BUILD)/signoff/hawcam.sim.pattern/spec/pattern/tt
 demo: all
 	signoff sim signoff/hawcam.toml pattern --corner tt
 	$(TCLSH) meas/flags.tcl $(DEMO_RUN)/pattern.txt $(BUILD)/benches/pattern.expect
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+crossings: all
+	$(TCLSH) gen/crossings.tcl
 
 test:
 	$(TCLSH) tests/all.tcl

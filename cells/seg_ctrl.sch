@@ -134,30 +134,30 @@ C {lab_pin.sym} 860 440 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {weak: holds leakage only} 930 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=Mrep1
 l=0.13u
-w=0.72u
-ng=1
+w=1u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 -30 0 1 {name=l37 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1240 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 30 0 1 {name=l39 sig_type=std_logic lab=rep_mid}
+C {lab_pin.sym} 1280 30 0 1 {name=l39 sig_type=std_logic lab=rep_mid1}
 C {lab_pin.sym} 1280 0 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {replica: rep falls 1.6x slower than nl at ss} 1350 -10 0 0 0.2 0.2 {}
+T {replica: rep at half supply 1.6 to 1.7x later than nl after vg falls (extracted row, every corner)} 1350 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=Mrep2
 l=0.13u
-w=0.72u
-ng=1
+w=1u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 190 0 1 {name=l41 sig_type=std_logic lab=rep_mid}
+C {lab_pin.sym} 1280 190 0 1 {name=l41 sig_type=std_logic lab=rep_mid1}
 C {lab_pin.sym} 1240 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 250 0 1 {name=l43 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 250 0 1 {name=l43 sig_type=std_logic lab=rep_mid2}
 C {lab_pin.sym} 1280 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {replica: rep falls 1.6x slower than nl at ss} 1350 210 0 0 0.2 0.2 {}
+T {replica: rep at half supply 1.6 to 1.7x later than nl after vg falls (extracted row, every corner)} 1350 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=Mdummy_on
 l=0.13u
 w=10u
@@ -288,3 +288,16 @@ C {lab_pin.sym} 2080 660 0 0 {name=l114 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 2120 690 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 660 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {forces en3 low as soon as evl falls} 2170 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1320 0 0 {name=Mrep3
+l=0.13u
+w=1u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1290 0 1 {name=l200 sig_type=std_logic lab=rep_mid2}
+C {lab_pin.sym} 1240 1320 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1350 0 1 {name=l202 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 1320 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {replica: rep at half supply 1.6 to 1.7x later than nl after vg falls (extracted row, every corner)} 1350 1310 0 0 0.2 0.2 {}

@@ -103,6 +103,54 @@ below were fixed in the plan. No limit was eased.
        kit's capacitors and ``cparasitic``.
      - The drawn row gets its own configuration and limits. Schematic wire loads use
        ``cparasitic``.
-     - Wire loads of ``hawcam_row`` are ``cparasitic``. The configuration of the drawn row waits
-       for its layout.
-     - partly (no layout yet)
+     - ``signoff run signoff/hawcam_row.toml``: the drawn row with its own limits (DRC, LVS,
+       extraction and ``word_cases`` at tt, ss and ff). The core keeps its feed wires from the
+       drivers as ``cparasitic``, and the drawn row brings its own wires through extraction.
+     - yes
+
+A second review read the first core's netlists and ran ``word_cases`` again with the segment
+nodes saved at tt, ss and sf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Test exists
+   * - R13
+     - serious
+     - Counted from the fall of ``vg``, the replica reached half supply only 1.25 to 1.3 times
+       later than ``nl``, not the 1.6 times that its schematic comment gave. In case 6 at tt,
+       ``nl`` was still near 0.37 V when ``en3`` crossed half supply. The lowest match line of
+       ``ml_hold`` (1.02 V) is a coupling dip of ``nl``'s fall through the ``nl`` device's gate
+       overlap, so it did not show this margin.
+     - ``ml_hold`` prints the highest level of ``nl`` when ``en3`` crosses half supply
+       (``nl_at_en3_v``) at every corner and sample. ``rep`` runs on Metal3 over the same length
+       as ``nl``, on a track of its own, and the replica stack is three devices drawn as the
+       ``cam_xor`` stack is drawn. See the note below the table.
+     - ``ml_hold`` on the extracted row, five corners and 20 samples at 1.08 V and 85 C, and the
+       ``race_fast_high_hot`` crossing (ff, 1.32 V, 85 C)
+     - yes
+   * - R14
+     - minor
+     - Sixteen extracted rows make the array benches slower than the schematic core.
+     - The core benches simulate the extracted row with each device's fingers merged, and the
+       search bench runs eight decks of eight keys with the words already in the cells. CI time
+       is measured again on a clean clone.
+     - CI time in the README
+     - yes
+
+The replica margin of R13 is not closed at every supply. On the extracted row the replica reaches
+half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls (``word_cases`` with the
+segment nodes saved, at each locked corner's own supply and temperature). At 1.08 V and 85 C the
+highest ``nl`` when ``en3`` rises is 0.30 V at ff, below that device's threshold of 0.35 V there
+(a constant-current threshold, 100 nA times W/L at 50 mV drain voltage, from a sweep of the
+device alone). At the ff corner's own 1.32 V, ``en3`` fires earlier in ``rep``'s fall, because
+its detector is skewed to trip high, and ``nl`` is at 0.38 V. A replica of two such devices left
+``nl`` at 0.40 V at ff and 1.08 V. A slower replica than three devices was not tried, because
+three devices already cost 120 ps of the delay row's 210 ps of margin at the time.
+

@@ -47,7 +47,7 @@ Replica margin against the real discharge
    row delay of 1.92 ns. At 0.5 um the ratio is 2.0 and the delay 1.50 ns, at 0.72 um 1.6 and
    1.33 ns. The lowest match line of ``ml_hold`` at ss stayed at 1.03 V for all three widths, and
    at 0.72 um it stayed above 1.02 V over 20 mismatch samples at ss and fs (85 C), so 0.72 um was
-   kept.
+   kept. The drawn row replaced this replica (see Drawn row).
 
 Match-line sense
 ----------------
@@ -102,6 +102,61 @@ Array left unpowered
 Numbers that are not numbers
    Tcl's ``string is double`` accepts ``nan``, ``inf`` and hexadecimal. The measurement readers
    now accept only decimal numbers, so a garbled waveform file fails.
+
+Drawn row
+---------
+
+Failures met while the word row was drawn and its extracted netlist was brought into the
+benches. Figures come from ``signoff run signoff/hawcam_row.toml`` or from ``signoff sim`` of the
+named bench on the extracted row at the commit that mended each failure.
+
+Buried layer under every well tie
+   Magic writes an n-buried layer (32/0) under any n-well that holds an ``ntap``, and the kit's
+   rules then want every N+ diffusion 1 um from that well (NBL.e). The well ties are drawn as
+   ``nsd`` with ``nsc`` contacts, which Magic connects to the well without the buried layer.
+
+Tiles stacked at the origin
+   ``getcell`` with a ``parent`` reference point placed every tile at x 0, and the overlapping
+   tiles came out of Magic with thick oxide and varactors. The tiles are now placed at the box
+   with ``getcell TILE child 0 0``.
+
+Via1 without a cut
+   A Via1 painted 0.19 um wide, the kit's cut size, came out of Magic with no cut at all, so t1
+   between bits 14 and 15 stayed open from its precharge device. Magic wants a painted via of
+   at least 0.2 um.
+
+rep beside nl
+   With rep on the track next to nl over the whole segment 2, the extracted row put 16 fF
+   between them. In case 8 at ss, rep's fall pulled nl to 0.54 V, which left the ``nl`` device
+   of the match-line stack nearly off, and the row missed both case 8 flags of word_cases. rep
+   now runs on a track of its own at 5.8 um, reached from its pads by Metal4 stubs.
+
+Control lines along every row
+   evl and pch_n first reached the sense tile on Metal3 along each row, about 60 fF a row that
+   switched every cycle. The search bench on the extracted core gave 2.99 pJ a search, and
+   3.07 pJ without the first search of each deck (see below), over the 3 pJ limit, and the delay at ss and -20 C was 1.43 ns with a replica of two devices. The sense
+   tile now takes evl and pch_n from Metal4 trunks of its own, which the core joins to the
+   controller's trunks once below the array. With that the search energy came to 2.55 pJ and the
+   delay to 1.29 ns.
+
+Replica of two devices
+   With a replica stack of two devices of the cam_xor stack's size, nl was still at 0.40 V at ff
+   (1.08 V, 85 C) when en3 rose, above the 0.35 V threshold of the ``nl`` device there. The
+   replica is a stack of three such devices, which leaves nl at 0.30 V there and gives a delay
+   of 1.41 ns at ss and -20 C. Before the control lines were moved, three devices had given
+   1.59 ns.
+
+Core decks three times slower
+   Magic writes every finger as a device of its own, 348 a row against 215 in the schematic,
+   and the pattern deck at tt took 17.5 processor minutes against 6.8 on the schematic core.
+   The benches simulate the extracted netlist with each device's fingers merged back into one
+   (211 a row), and the search decks start with their words in the cells instead of writing
+   them, in eight decks of eight keys.
+
+First search from rest
+   A search deck that starts with its words in the cells draws less in its first search (about
+   2.0 pJ against 2.5 pJ), which lowered the average. Each deck now opens with a search that is
+   not counted.
 
 Benches
 -------

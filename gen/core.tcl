@@ -5,6 +5,7 @@
 # hawcam_row comes from its own file, so that a drawn and extracted row can replace it.
 
 source [file join [file dirname [info script]] spicelib.tcl]
+source [file join [file dirname [info script]] floorplan.tcl]
 
 set celldir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/cells"}]
 set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build"}]
@@ -64,6 +65,12 @@ lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
 set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
 for {set w 0} {$w < 16} {incr w} {
     lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"
+}
+
+# feed wires from the drivers to the array
+lappend lines ""
+dict for {net length} [floorplan::core_wires] {
+    lappend lines [spicelib::wire $net $net [expr {$length * $floorplan::wire_fF_per_um}]]
 }
 lappend lines ".ends hawcam_core" ""
 

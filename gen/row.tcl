@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # usage: tclsh gen/row.tcl [CELLDIR] [OUT]
+#
+# The row carries no wire loads of its own: the drawn row brings its wires through extraction,
+# and this netlist is also the schematic that the layout is compared with.
 
 source [file join [file dirname [info script]] spicelib.tcl]
-source [file join [file dirname [info script]] floorplan.tcl]
 
 set celldir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/cells"}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/hawcam_row.spice"}]
@@ -12,7 +14,7 @@ foreach name {cam_xnor cam_xor seg_ctrl ml_sense} {
     set port($name) [spicelib::ports [dict get $cells $name]]
 }
 
-set bits [expr {$floorplan::bits - 1}]
+set bits 15
 set rowports [list wl]
 foreach group {bl blb sl slb} {
     for {set i 0} {$i <= $bits} {incr i} {
@@ -56,11 +58,6 @@ lappend lines [spicelib::instance xctrl seg_ctrl $port(seg_ctrl) [dict create \
 lappend lines [spicelib::instance xsense ml_sense $port(ml_sense) [dict create \
     lat lat pch_n pch_n evl evl ml ml t0 t0 t1 t1 f3 f3 nl nl en3 en3 match match vdd vdd vss vss]]
 
-# wire loads
-lappend lines ""
-dict for {net length} [floorplan::row_wires] {
-    lappend lines [spicelib::wire $net $net [expr {$length * $floorplan::wire_fF_per_um}]]
-}
 lappend lines ".ends hawcam_row" ""
 
 spicelib::write $out [join $lines \n]

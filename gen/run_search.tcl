@@ -10,7 +10,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         exit 2
     }
 }
-set parts [expr {[llength $argv] > 0 ? [lindex $argv 0] : 4}]
+set parts [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set root [pwd]
 
 proc deck_for {part} {

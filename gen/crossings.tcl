@@ -1,0 +1,38 @@
+#!/usr/bin/env tclsh
+# usage: tclsh gen/crossings.tcl [CORES]
+#
+# Each block's shortest bench once at the crossings of the supply and temperature ranges that the
+# locked corners do not take. signoff writes each run's table to build/crossings/NAME/spec.
+
+set cores [expr {[llength $argv] ? [lindex $argv 0] : 8}]
+
+# name, process, supply, temperature
+set crossings {
+    slow_cold    ss 1.08 -20
+    fast_hot_low ff 1.08 85
+    sf_high_hot  sf 1.32 85
+    fs_low_cold  fs 1.08 -20
+}
+
+# the cell, the row, the drivers with the row, and the core at two crossings
+set runs {}
+foreach {name process vdd temp} $crossings {
+    lappend runs $name $process $vdd $temp {snm word_cases ml_hold delay}
+}
+# the replica race is closest at high supply, where the skewed en3 detector fires earliest
+lappend runs race_fast_high_hot ff 1.32 85 ml_hold
+lappend runs core_fast_hot_low ff 1.08 85 pattern core_sf_high_cold sf 1.32 -20 pattern
+
+set failed {}
+foreach {name process vdd temp benches} $runs {
+    set out build/crossings/$name
+    puts "crossing $name: $process, $vdd V, $temp C: $benches"
+    if {[catch {exec signoff sim signoff/hawcam.toml {*}$benches --corner $process \
+            --at vdd=$vdd --at temp=$temp -j $cores --out $out >@ stdout 2>@ stderr}]} {
+        lappend failed $name
+    }
+}
+if {[llength $failed]} {
+    puts stderr "crossings.tcl: signoff sim failed at [join $failed {, }]"
+    exit 1
+}

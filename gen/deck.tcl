@@ -1,0 +1,259 @@
+# deck text shared by the bench generators: cycles, expected flags, deck head and tail, and the
+# row and core surroundings
+
+source [file join [file dirname [info script]] stim.tcl]
+source [file join [file dirname [info script]] spicelib.tcl]
+
+namespace eval deck {
+    # The other 15 rows on shared nets, as their input and wire capacitance (fF): a search line
+    # sees a transmission gate or a stack gate per row, a bitline one access drain, and the
+    # controls the footers, precharge devices and latch gates.
+    variable other_rows {sl 38 slb 38 bl 20 blb 20 lat 45 evl 75 pch_n 90}
+
+    # fast benches shorten the precharge to what the search lines need
+    variable short_precharge_ns 3.0
+    variable cycle_precharge_ns 15.0
+    variable match_load_fF 15
+
+    # the row benches' stored word
+    variable stored 0xA5C3
+
+    # a store node of the core, read back at the start of a run
+    variable start_node xdut.xrow0.xbit0_d
+
+    variable row_includes {build/hawcam_row.spice build/hawcam_drivers.spice}
+    variable core_includes {build/hawcam_row.spice build/hawcam_drivers.spice build/hawcam_core.spice}
+
+    variable is_write {{cycle} {expr {[dict get $cycle op] eq "write"}}}
+    variable search_line {{cycle i level} {
+        expr {[dict get $cycle op] eq "search" && [stim::bit [dict get $cycle key] $i] == $level}
+    }}
+    variable bitline_low {{cycle i level} {
+        expr {[dict get $cycle op] eq "write" && [stim::bit [dict get $cycle data] $i] == $level}
+    }}
+    variable key_bit {{cycle i} {stim::bit [dict get $cycle key] $i}}
+}
+
+proc deck::ns {t} {
+    return [format %.4fn $t]
+}
+
+proc deck::seconds {t} {
+    return [format %.4e [expr {$t * 1e-9}]]
+}
+
+proc deck::hex {word} {
+    return [format 0x%04X $word]
+}
+
+proc deck::bus {name width} {
+    set nets {}
+    for {set i 0} {$i < $width} {incr i} {
+        lappend nets $name$i
+    }
+    return $nets
+}
+
+proc deck::write_cycle {addr data {precharge 3.0} {early 0}} {
+    return [dict create op write addr $addr data $data key 0 precharge_ns $precharge early $early]
+}
+
+proc deck::search_cycle {key {precharge 3.0} {early 0}} {
+    return [dict create op search addr 0 data 0 key $key precharge_ns $precharge early $early]
+}
+
+proc deck::stop_time {timed} {
+    variable short_precharge_ns
+    return [expr {[dict get [lindex $timed end] end] + $short_precharge_ns}]
+}
+
+# stored words after each cycle, and the expected flags of each cycle
+proc deck::expected_flags {timed words {initial {}}} {
+    set samples {}
+    set stored [expr {[llength $initial] ? $initial : [lrepeat $words -1]}]
+    foreach cycle $timed {
+        set bits ""
+        if {[dict get $cycle op] eq "write"} {
+            lset stored [dict get $cycle addr] [dict get $cycle data]
+            set bits [string repeat 0 $words]
+        } else {
+            foreach word $stored {
+                append bits [expr {$word == [dict get $cycle key] ? 1 : 0}]
+            }
+        }
+        lappend samples $bits
+    }
+    return $samples
+}
+
+# flags are read at the end of the precharge after each evaluate, so the latch holds them through
+# a whole precharge and an input change
+proc deck::sample_times {timed tail_ns} {
+    set times {}
+    set count [llength $timed]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i + 1 < $count} {
+            lappend times [expr {[dict get [lindex $timed [expr {$i + 1}]] fall] - 0.2}]
+        } else {
+            lappend times [expr {[dict get [lindex $timed $i] end] + $tail_ns - 0.2}]
+        }
+    }
+    return $times
+}
+
+proc deck::expect_text {timed words columns {initial {}}} {
+    variable short_precharge_ns
+    set lines [list "supply v(vdd)" "columns [join $columns]"]
+    foreach cycle $timed bits [expected_flags $timed $words $initial] t [sample_times $timed $short_precharge_ns] {
+        if {[dict get $cycle op] eq "write"} {
+            set label "write[dict get $cycle addr]_[hex [dict get $cycle data]]"
+        } else {
+            set label "search_[hex [dict get $cycle key]]"
+        }
+        lappend lines "sample $label [seconds $t] $bits"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc deck::head {title includes} {
+    set lines [list $title]
+    foreach file $includes {
+        lappend lines ".include $file"
+    }
+    lappend lines "" "vdd vdd 0 {vdd}"
+    return $lines
+}
+
+# KLU solves the core's matrix about four times faster than the default sparse solver. Gear
+# integration is used because the trapezoidal rule stopped the search decks with a time step
+# too small.
+proc deck::tail {stop_ns saves datafile {max_step 500p} {checks {}}} {
+    set lines [list "" ".control" "save [join $saves]" "option klu" "option method=gear" \
+        "tran 100p [ns $stop_ns] 0 $max_step"]
+    foreach node $checks {
+        lappend lines "let start_level = v($node)\[0\]" "echo start level of $node \$&start_level"
+    }
+    return [concat $lines [list \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "wrdata $datafile [join [lmap s $saves {data_name $s}]]" ".endc" ".end" ""]]
+}
+
+proc deck::data_name {save} {
+    if {[regexp {^(\S+)#branch$} $save -> source]} {
+        return "i($source)"
+    }
+    return "v($save)"
+}
+
+# loads of the other rows on the pre_driver outputs
+proc deck::control_loads {} {
+    variable other_rows
+    set lines {}
+    foreach net {lat evl pch_n} {
+        lappend lines [spicelib::wire other_$net $net [dict get $other_rows $net] 0]
+    }
+    return $lines
+}
+
+# pre_driver with its other selects tied off
+proc deck::control_lines {timed} {
+    set lines [list "* precharge and evaluate controls" [stim::pin pre [stim::pre_events $timed]]]
+    foreach net {we t_we test_sel} {
+        lappend lines [stim::tie $net 0]
+    }
+    lappend lines "xpre pre we t_we test_sel lat evl pch_n we_sel vdd 0 pre_driver"
+    return [concat $lines [control_loads]]
+}
+
+# search lines, bitlines and word line of one row from sources with a driver's resistance
+proc deck::row_lines {timed {drive_search_lines 1}} {
+    variable other_rows
+    variable is_write
+    variable search_line
+    variable bitline_low
+    set lines [list "" "* row inputs"]
+    lappend lines [stim::pin wl [stim::evaluate_events $timed 0 $is_write] 500]
+    for {set i 0} {$i < 16} {incr i} {
+        if {$drive_search_lines} {
+            lappend lines [stim::pin sl$i [stim::input_events $timed $search_line $i 1] 500]
+            lappend lines [stim::pin slb$i [stim::input_events $timed $search_line $i 0] 500]
+        }
+        # bitline pair: precharged high, pulled low in a write's evaluate phase
+        lappend lines [stim::pin bl$i [stim::evaluate_events $timed 1 $bitline_low $i 0] 500]
+        lappend lines [stim::pin blb$i [stim::evaluate_events $timed 1 $bitline_low $i 1] 500]
+        foreach net {sl slb bl blb} {
+            lappend lines [spicelib::wire other_$net$i $net$i [dict get $other_rows $net] 0]
+        }
+    }
+    return $lines
+}
+
+proc deck::row_instance {} {
+    variable match_load_fF
+    set nets [concat wl [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16] lat evl pch_n match vdd 0]
+    return [list "" "xdut [join $nets] hawcam_row" [spicelib::wire match_load match $match_load_fF 0]]
+}
+
+# the whole core from its pins, with the test inputs tied inactive; the cells start at 0, or
+# holding the given words
+proc deck::core_lines {timed {stored {}}} {
+    variable match_load_fF
+    variable is_write
+    variable key_bit
+    set lines [list "* pins" [stim::pin pre [stim::pre_events $timed]]]
+    lappend lines [stim::pin we [stim::input_events $timed $is_write]]
+    set addr_bit {{cycle i} {stim::bit [dict get $cycle addr] $i}}
+    set data_bit {{cycle i} {stim::bit [dict get $cycle data] $i}}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend lines [stim::pin wr_addr$i [stim::input_events $timed $addr_bit $i]]
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        lappend lines [stim::pin wr_data$i [stim::input_events $timed $data_bit $i]]
+        lappend lines [stim::pin key$i [stim::input_events $timed $key_bit $i]]
+    }
+    lappend lines "" "* test inputs tied inactive"
+    foreach net [concat t_we test_sel [bus t_addr 4] [bus t_key 16] [bus t_data 16]] {
+        lappend lines [stim::tie $net 0]
+    }
+    set ports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
+        [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] vdd 0]
+    lappend lines "" "xdut [join $ports] hawcam_core"
+    foreach net [bus match 16] {
+        lappend lines [spicelib::wire ${net}_load $net $match_load_fF 0]
+    }
+
+    # Every cell starts at 0, or at the given word. From the symmetric operating point the 256
+    # cells flipped together at the first input edge, and the time step collapsed there at fs.
+    # The store nodes carry the names of the extracted row (xbit0/d becomes xbit0_d), and
+    # ngspice ignores an .ic on a node it does not know, so the tail reads one of them back.
+    lappend lines "" "* cells before the first cycle"
+    for {set w 0} {$w < 16} {incr w} {
+        set nodes {}
+        for {set i 0} {$i < 16} {incr i} {
+            if {[llength $stored]} {
+                set bit [stim::bit [lindex $stored $w] $i]
+                lappend nodes "v(xdut.xrow$w.xbit${i}_d)=[stim::level $bit]"
+                lappend nodes "v(xdut.xrow$w.xbit${i}_db)=[stim::level [expr {1 - $bit}]]"
+            } else {
+                lappend nodes "v(xdut.xrow$w.xbit${i}_d)=0"
+            }
+        }
+        lappend lines ".ic [join $nodes]"
+    }
+    return $lines
+}
+
+proc deck::match_columns {} {
+    return [lmap net [bus match 16] {string cat "v($net)"}]
+}
+
+proc deck::outdir {} {
+    global argv
+    set outdir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/benches"}]
+    file mkdir $outdir
+    return $outdir
+}
+
+proc deck::write {path lines} {
+    spicelib::write $path [join $lines \n]
+}

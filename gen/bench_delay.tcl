@@ -27,6 +27,6 @@ for {set i 0} {$i < 16} {incr i} {
 lappend lines {*}[deck::row_lines $timed 0] {*}[deck::row_instance]
 
 # fine steps, so the crossings are not interpolated across 100 ps
-lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd pre match} delay.txt 10p]
+lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd pre match} delay.txt 10p {} $deck::row_options]
 deck::write $outdir/delay.sp $lines
 spicelib::write $outdir/delay.expect "supply v(vdd)\ntrig v(pre) fall 3\ntarg v(match) rise\n"

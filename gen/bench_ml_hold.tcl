@@ -19,7 +19,8 @@ set timed [stim::schedule $cycles]
 
 set lines [deck::head "hawcam word row, match line hold with one mismatched bit" $deck::row_includes]
 lappend lines {*}[deck::control_lines $timed] {*}[deck::row_lines $timed] {*}[deck::row_instance]
-lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd xdut.ml xdut.nl xdut.en3} ml_hold.txt]
+lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd xdut.ml xdut.nl xdut.en3} ml_hold.txt 500p {} \
+    $deck::row_options]
 deck::write $outdir/ml_hold.sp $lines
 
 # a segment 2 bit gives case 6, where nl must fall before en3 rises

@@ -21,6 +21,10 @@ namespace eval deck {
     # a store node of the core, read back at the start of a run
     variable start_node xdut.xrow0.xbit0_d
 
+    # A 1 Tohm shunt on every node of the row benches: ml_hold at ss and -20 C stopped with a time
+    # step too small at the pre pin in one mismatch sample of 20.
+    variable row_options {rshunt=1e12}
+
     variable row_includes {build/hawcam_row.spice build/hawcam_drivers.spice}
     variable core_includes {build/hawcam_row.spice build/hawcam_drivers.spice build/hawcam_core.spice}
 
@@ -127,9 +131,12 @@ proc deck::head {title includes} {
 # KLU solves the core's matrix about four times faster than the default sparse solver. Gear
 # integration is used because the trapezoidal rule stopped the search decks with a time step
 # too small.
-proc deck::tail {stop_ns saves datafile {max_step 500p} {checks {}}} {
-    set lines [list "" ".control" "save [join $saves]" "option klu" "option method=gear" \
-        "tran 100p [ns $stop_ns] 0 $max_step"]
+proc deck::tail {stop_ns saves datafile {max_step 500p} {checks {}} {options {}}} {
+    set lines [list "" ".control" "save [join $saves]" "option klu" "option method=gear"]
+    foreach option $options {
+        lappend lines "option $option"
+    }
+    lappend lines "tran 100p [ns $stop_ns] 0 $max_step"
     foreach node $checks {
         lappend lines "let start_level = v($node)\[0\]" "echo start level of $node \$&start_level"
     }

@@ -53,10 +53,9 @@ below were fixed in the plan. No limit was eased.
      - serious
      - Delay at ss and 1.08 V came to 1.55 to 1.65 ns with the first budget.
      - Wide segment 2 stacks, replica at twice the real discharge, ``evl`` in one strong stage,
-       set-reset flag latch, 150 ps of margin. The built row runs its replica at 1.6 times the
-       real discharge, because the lowest match line did not move between 2.6 and 1.6 times (see
-       Design failures, segment controller).
-     - ``delay`` on the schematic row with its drivers at ss, -20 and 85 C.
+       set-reset flag latch, 150 ps of margin. The drawn row's replica reaches half supply 1.86
+       to 1.97 times later than the real discharge (see R13).
+     - ``delay`` on the extracted row with its drivers at ss, -20 and 85 C.
      - yes
    * - R6
      - serious
@@ -145,12 +144,14 @@ nodes saved at tt, ss and sf.
      - yes
 
 The replica margin of R13 is not closed at every supply. On the extracted row the replica reaches
-half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls (``word_cases`` with the
-segment nodes saved, at each locked corner's own supply and temperature). At 1.08 V and 85 C the
-highest ``nl`` when ``en3`` rises is 0.30 V at ff, below that device's threshold of 0.35 V there
-(a constant-current threshold, 100 nA times W/L at 50 mV drain voltage, from a sweep of the
-device alone). At the ff corner's own 1.32 V, ``en3`` fires earlier in ``rep``'s fall, because
-its detector is skewed to trip high, and ``nl`` is at 0.38 V. A replica of two such devices left
-``nl`` at 0.40 V at ff and 1.08 V. A slower replica than three devices was not tried, because
-three devices already cost 120 ps of the delay row's 210 ps of margin at the time.
-
+half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls, in case 6 at each locked
+corner's own supply and temperature (a ``word_cases`` deck with the segment nodes saved, run by
+``signoff sim`` on the row of commit 653e16f and not kept). At 1.08 V and 85 C the highest ``nl``
+when ``en3`` rises is 0.318 V at ff over 20 samples (CI run at commit cef612d), below that device's
+threshold of 0.35 V there (a constant-current threshold, 100 nA times W/L at 50 mV drain voltage,
+from a DC sweep of the device alone, run once in ngspice outside the benches and not kept). At the
+ff corner's own 1.32 V, ``en3`` fires earlier in ``rep``'s fall, because its detector is skewed to
+trip high, and ``nl`` is at up to 0.415 V over 20 samples, while the match line holds 1.240 V (the
+``race_fast_high_hot`` crossing). A replica of two such devices left ``nl`` at 0.40 V at ff and 1.08
+V. A slower replica than three devices was not tried, because three devices already cost 120 ps of
+the delay row's 210 ps of margin.

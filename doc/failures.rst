@@ -108,7 +108,8 @@ Drawn row
 
 Failures met while the word row was drawn and its extracted netlist was brought into the
 benches. Figures come from ``signoff run signoff/hawcam_row.toml`` or from ``signoff sim`` of the
-named bench on the extracted row at the commit that mended each failure.
+named bench on the extracted row, run in the working tree while each failure was open, before
+commit 653e16f. Those runs were not kept.
 
 Buried layer under every well tie
    Magic writes an n-buried layer (32/0) under any n-well that holds an ``ntap``, and the kit's

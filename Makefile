@@ -68,7 +68,7 @@ DEMO_RUN := $(BUILD)/signoff/hawcam.sim.pattern/spec/pattern/tt
 
 demo: all
 	signoff sim signoff/hawcam.toml pattern --corner tt
-	$(TCLSH) meas/flags.tcl $(DEMO_RUN)/pattern.txt $(BUILD)/benches/pattern.expect
+	cat $(DEMO_RUN)/command.log
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 crossings: all

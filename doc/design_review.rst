@@ -137,9 +137,9 @@ nodes saved at tt, ss and sf.
    * - R14
      - minor
      - Sixteen extracted rows make the array benches slower than the schematic core.
-     - The core benches simulate the extracted row with each device's fingers merged, and the
-       search bench runs eight decks of eight keys with the words already in the cells. CI time
-       is measured again on a clean clone.
+     - The core benches simulate the extracted row with each device's fingers merged, the
+       search bench runs eight decks of eight keys with the words already in the cells, and the
+       pattern bench one deck a phase. CI time is measured again on a clean clone.
      - CI time in the README
      - yes
 

@@ -154,6 +154,12 @@ Core decks three times slower
    (211 a row), and the search decks start with their words in the cells instead of writing
    them, in eight decks of eight keys.
 
+Pattern decks past 15 minutes
+   In the clean-clone CI run at commit 719bae5 the five pattern decks took 1015 to 1094 s each,
+   beside the 120 runs of ``ml_hold`` and the eight search decks. The pattern bench now runs the
+   checkerboard and its inverse as two decks side by side, the second starting with the
+   checkerboard in the cells, and each took 443 to 458 s at tt beside the search decks.
+
 First search from rest
    A search deck that starts with its words in the cells draws less in its first search (about
    2.0 pJ against 2.5 pJ), which lowered the average. Each deck now opens with a search that is

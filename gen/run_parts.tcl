@@ -1,21 +1,26 @@
 #!/usr/bin/env tclsh
-# usage: tclsh gen/run_search.tcl [PARTS]
+# usage: tclsh gen/run_parts.tcl BENCH PARTS
 #
-# Runs the search decks side by side, one ngspice thread each in a folder of its own, with the
-# sign-off tool's models and row netlist, then prints their energy, power and flags.
+# Runs the decks BENCH0 to BENCH(PARTS-1) side by side, one ngspice thread each in a folder of its
+# own, with the sign-off tool's models and row netlist, then prints their flags, and their energy
+# and power where the decks have windows.
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "run_search.tcl: $name is not set"
+        puts stderr "run_parts.tcl: $name is not set"
         exit 2
     }
 }
-set parts [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
+if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 1} {
+    puts stderr "usage: run_parts.tcl BENCH PARTS"
+    exit 2
+}
+lassign $argv bench parts
 set root [pwd]
 
 proc deck_for {part} {
-    global env root
-    set in [open [file join $root build benches search$part.sp]]
+    global env root bench
+    set in [open [file join $root build benches $bench$part.sp]]
     set lines [split [read $in] \n]
     close $in
     set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)"]
@@ -76,21 +81,31 @@ for {set part 0} {$part < $parts} {incr part} {
         close $in
     }
     if {$status($part) ne "ok" || [llength $errors] > 0} {
-        puts stderr "run_search.tcl: part $part failed: [lindex $errors 0] (see $log)"
+        puts stderr "run_parts.tcl: part $part failed: [lindex $errors 0] (see $log)"
         set failed 1
         continue
     }
-    lappend pairs [file join $folder search$part.txt] [file join $root build benches search$part.window]
+    set window [file join $root build benches $bench$part.window]
+    if {[file exists $window]} {
+        lappend pairs [file join $folder $bench$part.txt] $window
+    }
 }
 if {$failed} {
     exit 1
 }
 
-puts [exec tclsh [file join $root meas energy.tcl] {*}$pairs]
+# energy and power where the decks have windows, every deck or none
+if {[llength $pairs]} {
+    if {[llength $pairs] != 2 * $parts} {
+        puts stderr "run_parts.tcl: only [expr {[llength $pairs] / 2}] of $parts decks of $bench have a window"
+        exit 1
+    }
+    puts [exec tclsh [file join $root meas energy.tcl] {*}$pairs]
+}
 for {set part 0} {$part < $parts} {incr part} {
     set report [exec tclsh [file join $root meas flags.tcl] \
-        [file join $env(SIGNOFF_DIR) part$part search$part.txt] \
-        [file join $root build benches search$part.expect]]
+        [file join $env(SIGNOFF_DIR) part$part $bench$part.txt] \
+        [file join $root build benches $bench$part.expect]]
     # one count for the whole bench
     foreach line [split $report \n] {
         if {[regexp {^wrong_flags\s*=\s*(\S+)} $line -> count]} {

@@ -97,7 +97,8 @@ built GDS.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit cef612d, with
+Every figure below comes from the clean-clone CI run of `make check` at commit 719bae5 (the run
+at cef612d gave the same figures), with
 `signoff run signoff/hawcam.toml` (verdict SIGNOFF OPEN) and `signoff run
 signoff/hawcam_row.toml` (verdict SIGNOFF PASS). The rows that the specification sets on the
 extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
@@ -176,7 +177,7 @@ specification had to be replaced.
 ## Use
 
 ```
-make demo       # the whole core at tt writing and searching the checkerboard (about 13 minutes)
+make demo       # the whole core at tt writing and searching the checkerboard (about 8 minutes)
 make layout     # the drawn row's GDS in build/layout
 make plots      # the layout pictures in doc/ from that GDS
 make crossings  # each block's shortest bench at the crossings, outside CI
@@ -211,15 +212,20 @@ Both were caught in the CI run above.
 
 | run | wall time | processor time |
 |---|---|---|
-| `.ci/run` on 8 cores (whole `make check`) | 19.4 min | 123.4 min |
-| one pattern deck, 36 array cycles of 8 ns, in the CI run | 756 to 842 s | |
-| one search deck (9 searches at 20 ns) in the CI run | 385 to 393 s | |
-| one ml_hold run (row, 2 writes and 32 searches) in the CI run | 19 s | |
+| `.ci/run` on 8 cores (whole `make check`) at cef612d | 19.4 min | 123.4 min |
+| the same at 719bae5, with the 20 runs of `ml_hold_cold` | 26.3 min | 175.8 min |
+| one pattern deck (36 array cycles of 8 ns) in the CI run at cef612d | 756 to 842 s | |
+| the same in the CI run at 719bae5 | 1015 to 1094 s | |
+| one pattern deck of one phase (18 cycles), two at tt beside the eight search decks | 443 to 458 s | |
+| one search deck (9 searches at 20 ns) in the CI run at cef612d | 385 to 393 s | |
+| one ml_hold run (row, 2 writes and 32 searches) in the CI run at cef612d | 19 s | |
 
-The CI times are those of the run above (1162.8 s wall and 7401.8 s user for `make check`). The
-extracted row has 348 devices, one a finger, against 215 in the schematic, and the pattern deck
-at tt took 17.5 processor minutes on that netlist against 6.8 on the schematic core. Merged back
-to 211 devices a row, the core decks run about a quarter faster. The search bench runs its 64
-keys as eight decks of eight side by side, each on one thread in its own folder, so that no run
-passes 15 minutes. With 123.4 processor minutes, a 2-core machine needs about an hour for the
-whole check.
+The CI times are those of `make check` in the two runs named (1162.8 s wall and 7401.8 s user at
+cef612d, 1576.0 s and 10548.5 s at 719bae5). In the second run the five pattern decks passed the
+15 minutes allowed for one run, so the pattern bench now runs its two phases as two decks side by
+side, each on one thread in its own folder, as the search bench runs its eight. The one-phase
+figure is from `signoff sim signoff/hawcam.toml pattern search --corner tt` on the split decks.
+The extracted row has 348 devices, one a finger, against 215 in the schematic, and the pattern
+deck at tt took 17.5 processor minutes on that netlist against 6.8 on the schematic core (one
+`signoff sim` run before commit 653e16f, not kept). Merged back to 211 devices a row, the core
+decks run about a quarter faster. A 2-core machine needs about 1.5 hours for the whole check.

@@ -30,7 +30,7 @@ foreach bit {14 15} {
 }
 lappend order xsense ml_sense_tile
 
-load hawcam_row_tiles
+load hawcam_row
 set x 0.0
 foreach {name tile} $order {
     box ${x}um 0um ${x}um 0um
@@ -190,9 +190,5 @@ foreach net {en3 ml} {
 }
 
 puts "hawcam_row: [format %.2f $row_width] um x $frame::height um"
-# Magic derives implants and wells across the tile boundaries wrongly when it writes a hierarchy
-# (stray thick oxide and buried layer in the parent), so the row is written flat
-flatten hawcam_row
-load hawcam_row
 gds write hawcam_row
 quit -noprompt

@@ -154,6 +154,20 @@ Core decks three times slower
    (211 a row), and the search decks start with their words in the cells instead of writing
    them, in eight decks of eight keys.
 
+Initial conditions on nodes that were gone
+   The core decks set every store node to 0 with ``.ic v(xdut.xrow0.xbit0.d)=0``, the schematic's
+   names. In the extracted row that node is ``xbit0_d``, and ngspice ignored every such line with
+   a warning, so the array started from its symmetric operating point again. The decks now use
+   the extracted names and read one of those nodes back after the transient, which fails the
+   run where the node does not exist.
+
+Time step too small at ss and -20 C
+   At the slow and cold crossing (``make crossings``), one of the 20 mismatch samples of
+   ``ml_hold`` stopped with a time step too small at the ``pre`` pin 244 ns into the run, with
+   and without KLU. A 1 Tohm shunt on every node of the row benches lets all 20 samples run
+   (``reltol=1e-4`` did too, at twice the run time), and the case stands as the row
+   ``ml_hold_cold`` of signoff/hawcam.toml.
+
 Pattern decks past 15 minutes
    In the clean-clone CI run at commit 719bae5 the five pattern decks took 1015 to 1094 s each,
    beside the 120 runs of ``ml_hold`` and the eight search decks. The pattern bench now runs the

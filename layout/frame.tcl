@@ -6,8 +6,10 @@ namespace eval frame {
     variable height 7.2
     variable nwell_bottom 3.9
 
-    # centre y and width of each Metal3 track; chain carries m1 at the segment 1 end and t0 at the
-    # segment 3 end, which never overlap
+    # centre y and width of each Metal3 track, and the height of the tiles' landing pads for it.
+    # chain carries m1 at the segment 1 end and t0 at the segment 3 end, which never overlap. rep,
+    # evl and pch_n are only pad heights: rep runs at rep_run, and evl and pch_n leave the sense
+    # tile on Metal4 trunks, so no Metal3 of theirs runs along the row.
     variable tracks {
         vg    {1.0 0.4}
         chain {1.6 0.3}
@@ -18,8 +20,7 @@ namespace eval frame {
         pch_n {4.6 0.3}
     }
 
-    # rep lands on its pads at 2.8 but runs at 5.8, lifted over the wl, evl and pch_n tracks by
-    # Metal4 stubs. Side by side with nl it coupled 16 fF onto it, and its fall pulled a matched
+    # rep lands on its pads at 2.8 but runs at 5.8, lifted over the wl track by Metal4 stubs. Side by side with nl it coupled 16 fF onto it, and its fall pulled a matched
     # nl down to half supply in case 8 at ss.
     variable rep_run {5.8 0.3}
 

@@ -83,8 +83,8 @@ The replica stack is three devices of the cam_xor stack's size (1 um in two 0.5 
 drawn in the same orientation and diffusion arrangement as a cam_xor stack, and its dummies use
 the same fingers. rep runs on Metal3 over exactly the span of nl on a track of its own, because
 side by side the two coupled 16 fF. The two inverters of every store are mirror images. The
-control ports evl and pch_n are Metal2 trunks in the controller tile and Metal4 trunks in the
-sense tile, which the core joins once below the array. Every port is labelled on metal in the top
+control ports evl and pch_n are Metal2 trunks in the controller tile and Metal4 trunks that the
+row draws over the sense tile, which the core joins once below the array. Every port is labelled on metal in the top
 cell, and nl, rep, en3 and ml carry labels for the benches' probes.
 
 Magic draws the tiles and the row from one script each under layout/, run in batch by `make

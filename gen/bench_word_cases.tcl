@@ -28,6 +28,9 @@ set timed [stim::schedule $cycles]
 
 set lines [deck::head "hawcam word row, eight segment cases" $deck::row_includes]
 lappend lines {*}[deck::control_lines $timed] {*}[deck::row_lines $timed] {*}[deck::row_instance]
-lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd match} word_cases.txt 500p {} $deck::row_options]
+
+# the segment nodes stay in the record for the datasheet's match-line plot
+set saves {vdd pre match xdut.ml xdut.nl xdut.en3}
+lappend lines {*}[deck::tail [deck::stop_time $timed] $saves word_cases.txt 500p {} $deck::row_options]
 deck::write $outdir/word_cases.sp $lines
 spicelib::write $outdir/word_cases.expect [deck::expect_text $timed 1 {v(match)}]

@@ -8,7 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-.PHONY: all cells netlists benches layout extracted plots demo crossings check test signoff pending clean
+.PHONY: all cells netlists benches layout extracted plots delay-sweep datasheet-plots demo crossings \
+	check test signoff pending clean
 
 all: netlists benches layout extracted
 
@@ -62,6 +63,19 @@ doc/hawcam_row.png: $(BUILD)/layout/hawcam_row.gds doc/plot_layout.py
 
 doc/hawcam_row_detail.png: $(BUILD)/layout/hawcam_row.gds doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $< $@ 15 45
+
+# case 8 delay of the extracted row at every corner and three temperatures, for the datasheet
+SWEEP := $(BUILD)/sweep
+delay-sweep: all
+	@set -e; for corner in tt ss ff sf fs; do \
+		signoff sim signoff/hawcam.toml delay --corner $$corner --at temp=-20,27,85 \
+			--out $(SWEEP)/delay_$$corner; done
+
+# datasheet pictures from a whole signoff run and the delay sweep, committed with this rule as
+# their generator
+RUN ?= $(BUILD)/signoff/hawcam
+datasheet-plots:
+	$(TCLSH) doc/plot_datasheet.tcl $(RUN) $(SWEEP) doc
 
 # the whole core at typical writing and searching the checkerboard, with its flag vectors
 DEMO_RUN := $(BUILD)/signoff/hawcam.sim.pattern/spec/pattern/tt

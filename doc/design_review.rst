@@ -31,8 +31,12 @@ below were fixed in the plan. No limit was eased.
      - The test sequence flipped bit ``w mod 4`` and similar, always even for even words, so a
        compare device stuck at match passed.
      - Each phase searches both stored values with every bit flipped in turn (32 searches).
-     - logic bench with a defective word injected into the model at every bit position
-     - no (sequencer not built)
+     - ``logic`` (tb/hawcam_test_tb.sv): 22 single and 4 double stuck compares forced onto the
+       model's bit compares from the testbench, at match and at mismatch, over every bit
+       position, even and odd words and all three segments, four of them acting only from the
+       second phase. Each must leave ``pass`` low with the lowest failing word of the first
+       failing search in ``fail_addr``.
+     - yes
    * - R3
      - serious
      - The test mode never ran on transistors. A write driver enabled by ``we`` instead of the
@@ -88,8 +92,11 @@ below were fixed in the plan. No limit was eased.
      - ``test_en`` rising inside a flip-flop's recovery time released the sequencer's registers in
        different cycles.
      - Asynchronous reset released through two flip-flops, clock gate on the synchronised enable.
-     - logic bench with ``test_en`` rising at every phase of ``clk``
-     - no (sequencer not built)
+     - ``logic``: ``test_en`` rises at 0, 0.1, 5, 9.9, 10, 10.1, 15 and 19.9 ns after a rising
+       edge of ``clk``, and is dropped and raised again in mid-sequence with the clock running
+       and stopped. Every run must end with ``pass`` high and ``done`` at the expected edge, or one
+       edge early where ``test_en`` rises with the edge itself.
+     - yes
    * - R11
      - minor
      - Search energy under-counted the precharge and clock nets and the search lines.

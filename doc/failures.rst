@@ -179,6 +179,29 @@ First search from rest
    2.0 pJ against 2.5 pJ), which lowered the average. Each deck now opens with a search that is
    not counted.
 
+Model and test mode
+-------------------
+
+Failures met while the model, the test sequencer and the self-test were brought up. Figures
+come from ``signoff sim`` of the named bench in the working tree after commit 85d5ade, while each
+failure was open. Those runs were not kept.
+
+Other rows at half their load
+   The row benches stood for the other 15 rows with estimated capacitors of 45, 75 and 90 fF on
+   ``lat``, ``evl`` and ``pch_n``. The model bench measures the charge that one extracted row
+   takes on each line over a full swing, 6.65, 11.21 and 9.51 fF at tt, so the core loads the
+   pre-driver with about twice the estimate. Calibrated on the estimates, every flag fall of the
+   model came out about 13 % earlier than in the core (``model`` at tt, ss and ff). The model
+   bench now loads its row and driver decks with the measured charge at each corner, and the
+   row benches take 15 times the tt figures (100, 168 and 143 fF, search lines 51 fF) and the
+   core's feed wires. The delay at ss and -20 C rose from 1.434 to 1.462 ns (``delay`` at ss).
+
+Icarus 13 on expressions over arrays
+   ``$isunknown`` of a concatenation that holds an element of a net array returned 1 for known
+   values, so every flag of the model stayed unknown, and ``$countones`` of a 16-bit ``a & ~b``
+   counted wrong. The model tests each part on its own and counts the rising search lines bit
+   by bit.
+
 Benches
 -------
 

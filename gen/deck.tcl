@@ -3,12 +3,15 @@
 
 source [file join [file dirname [info script]] stim.tcl]
 source [file join [file dirname [info script]] spicelib.tcl]
+source [file join [file dirname [info script]] floorplan.tcl]
 
 namespace eval deck {
-    # The other 15 rows on shared nets, as their input and wire capacitance (fF): a search line
-    # sees a transmission gate or a stack gate per row, a bitline one access drain, and the
-    # controls the footers, precharge devices and latch gates.
-    variable other_rows {sl 38 slb 38 bl 20 blb 20 lat 45 evl 75 pch_n 90}
+    # The other 15 rows on shared nets (fF). The controls and search lines are 15 times the
+    # charge that one extracted row took over a full swing at tt in the model bench's load deck
+    # (lat 6.65, evl 11.21, pch_n 9.51 fF, search lines up to 3.38 fF), since the first estimates
+    # of 45, 75 and 90 fF left the pre_driver at half its load in the core. A bitline sees one
+    # access drain a row.
+    variable other_rows {sl 51 slb 51 bl 20 blb 20 lat 100 evl 168 pch_n 143}
 
     # fast benches shorten the precharge to what the search lines need
     variable short_precharge_ns 3.0
@@ -158,8 +161,15 @@ proc deck::control_loads {} {
     set lines {}
     foreach net {lat evl pch_n} {
         lappend lines [spicelib::wire other_$net $net [dict get $other_rows $net] 0]
+        lappend lines [feed_wire $net]
     }
     return $lines
+}
+
+# the core's feed wire from its driver to the array
+proc deck::feed_wire {net} {
+    set length [dict get [floorplan::core_wires] $net]
+    return [spicelib::wire feed_$net $net [expr {$length * $floorplan::wire_fF_per_um}] 0]
 }
 
 # pre_driver with its other selects tied off
@@ -190,6 +200,7 @@ proc deck::row_lines {timed {drive_search_lines 1}} {
         lappend lines [stim::pin blb$i [stim::evaluate_events $timed 1 $bitline_low $i 1] 500]
         foreach net {sl slb bl blb} {
             lappend lines [spicelib::wire other_$net$i $net$i [dict get $other_rows $net] 0]
+            lappend lines [feed_wire $net$i]
         }
     }
     return $lines

@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
 .PHONY: all cells netlists benches layout extracted plots delay-sweep datasheet-plots demo crossings \
-	check test signoff pending clean
+	selftest check test signoff pending clean
 
 all: netlists benches layout extracted
 
@@ -83,6 +83,10 @@ DEMO_RUN := $(BUILD)/signoff/hawcam.sim.pattern/spec/pattern/tt
 demo: all
 	signoff sim signoff/hawcam.toml pattern --corner tt
 	cat $(DEMO_RUN)/command.log
+
+# the whole test sequence on the transistor core at typical, outside CI (about 30 minutes)
+selftest: netlists extracted
+	$(TCLSH) gen/run_selftest.tcl whole
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 crossings: all

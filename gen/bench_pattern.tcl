@@ -37,4 +37,5 @@ foreach phase {0 1} {
         $name.txt 500p $deck::start_node]
     deck::write $outdir/$name.sp $lines
     spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $before]
+    spicelib::write $outdir/$name.start [deck::start_text $before]
 }

@@ -38,5 +38,6 @@ for {set part 0} {$part < $parts} {incr part} {
         $deck::start_node] $name.txt 500p $deck::start_node]
     deck::write $outdir/$name.sp $lines
     spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $words]
+    spicelib::write $outdir/$name.start [deck::start_text $words]
     spicelib::write $outdir/$name.window "current i(vdd)\nsupply v(vdd)\nwindow [deck::seconds $first] [deck::seconds $last] $per_part\n"
 }

@@ -261,6 +261,13 @@ proc deck::core_lines {timed {stored {}}} {
     return $lines
 }
 
+# the level that the start node must read back, for run_parts.tcl
+proc deck::start_text {stored} {
+    variable start_node
+    set bit [expr {[llength $stored] ? [stim::bit [lindex $stored 0] 0] : 0}]
+    return "$start_node $bit\n"
+}
+
 proc deck::match_columns {} {
     return [lmap net [bus match 16] {string cat "v($net)"}]
 }

@@ -38,6 +38,24 @@ proc deck_for {part} {
     return [join $out \n]
 }
 
+proc start_error {log path} {
+    global env
+    set in [open $path]
+    lassign [read $in] node bit
+    close $in
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {![regexp -line "^start level of [string map {. \\.} $node] (\\S+)\$" $text -> level] || ![string is double -strict $level]} {
+        return "$log has no start level of $node"
+    }
+    set expected [expr {$bit * $env(SIGNOFF_VDD)}]
+    if {abs($level - $expected) > 0.1 * $env(SIGNOFF_VDD)} {
+        return "$node starts at $level V, not at $expected V"
+    }
+    return ""
+}
+
 set running 0
 proc finished {channel part} {
     global running status
@@ -82,6 +100,14 @@ for {set part 0} {$part < $parts} {incr part} {
     }
     if {$status($part) ne "ok" || [llength $errors] > 0} {
         puts stderr "run_parts.tcl: part $part failed: [lindex $errors 0] (see $log)"
+        set failed 1
+        continue
+    }
+
+    # ngspice drops an .ic on a node it does not know, so the store node read back at the start
+    # must be at the level that the deck set
+    if {[catch {start_error $log [file join $root build benches $bench$part.start]} message] || $message ne ""} {
+        puts stderr "run_parts.tcl: part $part: $message"
         set failed 1
         continue
     }

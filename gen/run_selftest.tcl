@@ -140,9 +140,14 @@ proc selftest::deck_lines {mode timed includes core} {
     lappend lines [stim::pin pre [stim::pre_events $timed]]
     lappend lines [stim::pin test_en [list 0.0 0 $enable_ns 1]]
 
-    lappend lines "" "* functional inputs tied inactive"
-    foreach net [concat we [deck::bus wr_addr 4] [deck::bus wr_data 16] [deck::bus key 16]] {
-        lappend lines [stim::tie $net 0]
+    # The functional inputs hold a write of 0x0F0F to word 9 and a key of 0x33CC, so a select
+    # that let them through while test_sel is high would break the sequence.
+    lappend lines "" "* functional inputs held busy"
+    lappend lines [stim::tie we 1]
+    foreach {bus width value} {wr_addr 4 0x9 wr_data 16 0x0F0F key 16 0x33CC} {
+        for {set i 0} {$i < $width} {incr i} {
+            lappend lines [stim::tie $bus$i [stim::bit $value $i]]
+        }
     }
 
     set ports [concat [deck::bus key 16] we [deck::bus wr_addr 4] [deck::bus wr_data 16] pre \

@@ -43,9 +43,12 @@ below were fixed in the plan. No limit was eased.
        selected enable wrote nothing in test mode.
      - One selected write enable ``we_sel`` drives all three drivers. Self-test bench on the
        transistor core.
-     - ``we_sel`` is in ``pre_driver`` and drives every driver now. The selftest bench waits for
-       the sequencer.
-     - no (sequencer not built)
+     - ``selftest`` at five corners: the sequencer in co-simulation drives the transistor core
+       through its 16 writes and first two own-data searches, and every flag must be right.
+       ``selftest_fault`` at tt ties one store node of word 6 to ground, and ``fail_addr`` must
+       latch word 6. ``make selftest`` runs the whole sequence at tt outside CI (see the
+       README).
+     - yes
    * - R4
      - serious
      - CI time. The array was budgeted far below its real simulation cost.
@@ -78,8 +81,10 @@ below were fixed in the plan. No limit was eased.
      - minor
      - ``sl_driver`` forced the search lines low on ``we`` and not on the selected enable.
      - ``we_sel`` drives every driver.
-     - selftest bench with ``we`` held high
-     - no (sequencer not built)
+     - ``selftest`` at five corners holds ``we`` high, with a write of 0x0F0F to word 9 and the
+       key 0x33CC on the functional pins, while the sequencer runs on the transistor core.
+       ``logic`` does the same with random functional inputs around the model.
+     - yes
    * - R9
      - minor
      - Bitline precharge gated by ``pre`` fought the write driver and cost about 0.1 pJ a cycle.

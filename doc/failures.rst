@@ -196,6 +196,14 @@ Other rows at half their load
    row benches take 15 times the tt figures (100, 168 and 143 fF, search lines 51 fF) and the
    core's feed wires. The delay at ss and -20 C rose from 1.434 to 1.462 ns (``delay`` at ss).
 
+Time step too small in ml_hold at ss and 85 C
+   With the pre-driver at its measured load, one of the 20 mismatch samples of ``ml_hold`` at ss,
+   1.08 V and 85 C stopped 0.9 ns into an evaluate phase with a time step too small (the
+   clean-clone CI run at commit 086d118). The same deck ran through without the 1 Tohm shunts,
+   with ``reltol=1e-4`` (at twice the run time) or with a 100 ps maximum step (10 % longer).
+   ``ml_hold`` now runs with a 100 ps maximum step, and all 120 runs of ``ml_hold`` and
+   ``ml_hold_cold`` went through (``signoff sim`` with 20 samples at every corner).
+
 Icarus 13 on expressions over arrays
    ``$isunknown`` of a concatenation that holds an element of a net array returned 1 for known
    values, so every flag of the model stayed unknown, and ``$countones`` of a 16-bit ``a & ~b``

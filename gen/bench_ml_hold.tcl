@@ -19,7 +19,10 @@ set timed [stim::schedule $cycles]
 
 set lines [deck::head "hawcam word row, match line hold with one mismatched bit" $deck::row_includes]
 lappend lines {*}[deck::control_lines $timed] {*}[deck::row_lines $timed] {*}[deck::row_instance]
-lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd xdut.ml xdut.nl xdut.en3} ml_hold.txt 500p {} \
+
+# A 100 ps maximum step: with the pre-driver at its full load, one sample at ss and 85 C stopped
+# with a time step too small in an evaluate phase at 500 ps.
+lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd xdut.ml xdut.nl xdut.en3} ml_hold.txt 100p {} \
     $deck::row_options]
 deck::write $outdir/ml_hold.sp $lines
 

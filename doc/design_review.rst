@@ -159,11 +159,14 @@ The replica margin of R13 is not closed at every supply. On the extracted row th
 half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls, in case 6 at each locked
 corner's own supply and temperature (a ``word_cases`` deck with the segment nodes saved, run by
 ``signoff sim`` on the row of commit 653e16f and not kept). At 1.08 V and 85 C the highest ``nl``
-when ``en3`` rises is 0.318 V at ff over 20 samples (CI run at commit cef612d), below that device's
+when ``en3`` rises is 0.318 V at ff over 20 samples (CI run at commit cef612d), and 0.312 V with
+the pre-driver at its measured load (CI run at commit b3b3b8f), below that device's
 threshold of 0.35 V there (a constant-current threshold, 100 nA times W/L at 50 mV drain voltage,
 from a DC sweep of the device alone, run once in ngspice outside the benches and not kept). At the
 ff corner's own 1.32 V, ``en3`` fires earlier in ``rep``'s fall, because its detector is skewed to
-trip high, and ``nl`` is at up to 0.415 V over 20 samples, while the match line holds 1.240 V (the
-``race_fast_high_hot`` crossing). A replica of two such devices left ``nl`` at 0.40 V at ff and 1.08
+trip high, and ``nl`` is at up to 0.408 V over 20 samples, while the match line holds 1.245 V (the
+``race_fast_high_hot`` crossing of ``make crossings`` at commit b3b3b8f; 0.415 V and 1.240 V at
+cef612d). A replica of two such devices left ``nl`` at 0.40 V at ff and 1.08
 V. A slower replica than three devices was not tried, because three devices already cost 120 ps of
-the delay row's 210 ps of margin.
+the delay row's 210 ps of margin, and with the pre-driver at its measured load the delay row has
+38 ps left (1.462 ns at ss and -20 C).

@@ -204,6 +204,32 @@ Time step too small in ml_hold at ss and 85 C
    ``ml_hold`` now runs with a 100 ps maximum step, and all 120 runs of ``ml_hold`` and
    ``ml_hold_cold`` went through (``signoff sim`` with 20 samples at every corner).
 
+Co-simulation vectors past 32 bits
+   ngspice's Icarus link moves each port of the co-simulated module through one 32-bit word, and
+   a 44-bit output vector of the sequencer's wrapper gave no output at all. The wrapper drives
+   the core through two output vectors (the key and data in one, the controls and results in the
+   other).
+
+Cell models as top modules
+   Without a named top module, Icarus made every unused cell of the kit's library a top module
+   of its own, and the co-simulation link took its ports from the first of them. The self-test
+   compiles the wrapper with ``-s selftest_cosim``.
+
+XSPICE tightens the time-step control
+   Any XSPICE device makes ngspice lower its truncation-error tolerance from 7 to 1 for the whole
+   circuit, and the self-test at tt took 3432 time steps and 534 s. With ``xtrtol=7``, the value
+   every other core bench runs with, it takes 1837 steps and 320 s.
+
+Setup of the test inputs at ss
+   ``test_sel`` loads every input select of the periphery through its 1 kohm source and settles
+   about 2.15 ns after ``pre`` rises at ss. A 4.0 ns precharge left it 1.85 ns of setup, so the
+   self-test's precharge is 4.2 ns (one shortened deck at ss, run once and not kept).
+
+A wrong sign hidden by a mean
+   The calibration averaged the charge of the two search lines of a bit before checking its sign,
+   so a line whose source took charge back passed where its partner was larger. Each line is
+   now checked on its own first (``tests/model_calibration.test``).
+
 Icarus 13 on expressions over arrays
    ``$isunknown`` of a concatenation that holds an element of a net array returned 1 for known
    values, so every flag of the model stayed unknown, and ``$countones`` of a 16-bit ``a & ~b``

@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh gen/crossings.tcl [CORES]
+# usage: tclsh gen/crossings.tcl [CORES [NAME ...]]
 #
 # Each block's shortest bench once at the crossings of the supply and temperature ranges that the
 # locked corners do not take. signoff writes each run's table to build/crossings/NAME/spec.
 
 set cores [expr {[llength $argv] ? [lindex $argv 0] : 8}]
+set only [lrange $argv 1 end]
 
 # name, process, supply, temperature
 set crossings {
@@ -14,17 +15,21 @@ set crossings {
     fs_low_cold  fs 1.08 -20
 }
 
-# the cell, the row, the drivers with the row, and the core at two crossings
+# the cell, the row, the drivers with the row, and the core with and without the sequencer at two
+# crossings
 set runs {}
 foreach {name process vdd temp} $crossings {
     lappend runs $name $process $vdd $temp {snm word_cases ml_hold delay}
 }
 # the replica race is closest at high supply, where the skewed en3 detector fires earliest
 lappend runs race_fast_high_hot ff 1.32 85 ml_hold
-lappend runs core_fast_hot_low ff 1.08 85 pattern core_sf_high_cold sf 1.32 -20 pattern
+lappend runs core_fast_hot_low ff 1.08 85 {pattern selftest} core_sf_high_cold sf 1.32 -20 {pattern selftest}
 
 set failed {}
 foreach {name process vdd temp benches} $runs {
+    if {[llength $only] && $name ni $only} {
+        continue
+    }
     set out build/crossings/$name
     puts "crossing $name: $process, $vdd V, $temp C: $benches"
     if {[catch {exec signoff sim signoff/hawcam.toml {*}$benches --corner $process \

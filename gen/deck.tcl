@@ -108,16 +108,18 @@ proc deck::sample_times {timed tail_ns} {
     return $times
 }
 
+proc deck::cycle_label {cycle} {
+    if {[dict get $cycle op] eq "write"} {
+        return "write[dict get $cycle addr]_[hex [dict get $cycle data]]"
+    }
+    return "search_[hex [dict get $cycle key]]"
+}
+
 proc deck::expect_text {timed words columns {initial {}}} {
     variable short_precharge_ns
     set lines [list "supply v(vdd)" "columns [join $columns]"]
     foreach cycle $timed bits [expected_flags $timed $words $initial] t [sample_times $timed $short_precharge_ns] {
-        if {[dict get $cycle op] eq "write"} {
-            set label "write[dict get $cycle addr]_[hex [dict get $cycle data]]"
-        } else {
-            set label "search_[hex [dict get $cycle key]]"
-        }
-        lappend lines "sample $label [seconds $t] $bits"
+        lappend lines "sample [cycle_label $cycle] [seconds $t] $bits"
     }
     return "[join $lines \n]\n"
 }

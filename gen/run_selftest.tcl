@@ -200,12 +200,7 @@ proc selftest::flag_expect {timed sampled} {
     set bits [deck::expected_flags $timed 16 [start_words]]
     set lines [list "supply v(vdd)" "columns [join [deck::match_columns]]"]
     for {set k 0} {$k < $sampled} {incr k} {
-        set cycle [lindex $timed $k]
-        if {[dict get $cycle op] eq "write"} {
-            set label "write[dict get $cycle addr]_[deck::hex [dict get $cycle data]]"
-        } else {
-            set label "search_[deck::hex [dict get $cycle key]]"
-        }
+        set label [deck::cycle_label [lindex $timed $k]]
         lappend lines "sample $label [deck::seconds [capture_time $timed [expr {$k + 1}]]] [lindex $bits $k]"
     }
     return "[join $lines \n]\n"

@@ -1,0 +1,448 @@
+hawcam datasheet
+================
+
+16-word by 16-bit binary content-addressable memory, IHP SG13G2, 1.08 to 1.32 V
+
+Description
+-----------
+
+hawcam compares a 16-bit search key with 16 stored words in one cycle and raises one match flag
+for each word that equals the key. It is built for the address filter of a receive MAC in a
+low-power sub-GHz radio, where each frame's destination or group address is compared with the
+stored filter entries. Each word row uses a multi-segment hybrid match line: a 4-bit NAND segment
+(bits 3 to 0), a 10-bit NOR segment (bits 13 to 4) and a 2-bit NAND segment (bits 15 and 14). The
+NOR segment evaluates only after the first segment has matched, and the last segment only after
+a replica timer has seen the NOR line settle, so most mismatching words spend no energy beyond
+their first four bits. A built-in test sequencer writes a checkerboard and its inverse, searches
+the array and reports the first failing word when the production tester raises ``test_en``.
+
+The macro has one supply for the core and the sequencer and no trim. Every figure below is
+untrimmed.
+
+Block diagram
+-------------
+
+::
+
+    key[15:0] ───►┌────────────┐ sl/slb[15:0] ┌──────────────────────────────────────┐
+    t_key ───────►│ sl_driver  ├─────────────►│ 16 x hawcam_row                      │
+                  └────────────┘              │ 4 cam_xnor │ 10 cam_xor │ 2 cam_xnor │
+    we,wr_addr ──►┌────────────┐ wl[15:0]     │ seg_ctrl (m1, nl, replica, en3)      │
+    t_we,t_addr ─►│ wl_driver  ├─────────────►│ ml_sense (keeper, sense, flag latch) ├──► match[15:0]
+                  └────────────┘              │                                      │
+    wr_data ─────►┌────────────┐ bl/blb[15:0] │                                      │
+    t_data ──────►│ wr_driver  ├─────────────►│                                      │
+                  └────────────┘              └──────────────────────────────────────┘
+    pre ─────────►┌────────────┐ lat, evl, pch_n to every row, we_sel to the drivers
+    test_sel ────►│ pre_driver │
+                  └────────────┘
+    clk ─────────►┌──────────────────────────┐ t_key, t_we, t_addr, t_data, test_sel
+    test_en ─────►│ hawcam_test (sg13g2 cells)├──► pass, fail_addr[3:0], done
+    match ───────►└──────────────────────────┘
+
+The core (hawcam_core) holds the 16 word rows, the search-line drivers, the write drivers with
+their bit-line precharge, the word-line decoder and the pre-driver. The test sequencer
+(hawcam_test) is the only logic, and the input selects in front of the core are transistor-level,
+so the functional path crosses no synthesised logic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Function
+   * - ``key[15:0]``
+     - in
+     - Search key, driven onto the true and complement search lines
+   * - ``we``
+     - in
+     - Write cycle when high (no search in that cycle)
+   * - ``wr_addr[3:0]``
+     - in
+     - Word written in a write cycle
+   * - ``wr_data[15:0]``
+     - in
+     - Data written in a write cycle
+   * - ``pre``
+     - in
+     - High precharges; the falling edge starts evaluation
+   * - ``clk``
+     - in
+     - Cycle clock of the test sequencer, rising 1 ns after ``pre``
+   * - ``test_en``
+     - in
+     - Low holds the sequencer in reset with its clock gated; high runs the test
+   * - ``match[15:0]``
+     - out
+     - Match flags, one a word
+   * - ``pass``
+     - out
+     - High once the test has finished with no failure
+   * - ``fail_addr[3:0]``
+     - out
+     - Lowest failing word of the first failing search
+   * - ``done``
+     - out
+     - Test sequence finished
+   * - ``vdd``, ``vss``
+     - supply
+     - One supply for the core and the sequencer, 1.08 to 1.32 V
+
+Each ``match`` output is an inverter of a 4 um PMOS and a 1.5 um NMOS, specified into 15 fF (a
+flip-flop and about 100 um of wire).
+
+Timing
+------
+
+A cycle is 20 ns at 50 M searches/s. Inputs change only while ``pre`` is high, at least 1 ns after
+its rising edge, and must be settled 2 ns before its falling edge. Evaluation lasts 5 ns, while
+``pre`` is low. In a write cycle the addressed word line is high for the evaluate phase. The
+flags are those of the latest search, valid from the flag delay until the next falling edge of
+``pre``, when every flag that was high falls. A search that matches the same word twice in a row
+shows a short low pulse on its flag after the second falling edge of ``pre``.
+
+::
+
+    time (ns)    0                             10          14             19 20
+                 |                             |           |              |  |
+    clk       ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾
+    pre       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾
+    inputs    ===X===========================================================X=====
+    match     ==============================================\___/==================
+                                                           || tFALL
+                                                           |----| tPD (case 8)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 8 30
+
+   * - Parameter
+     - Symbol
+     - Min
+     - Max
+     - Unit
+     - Condition
+   * - Cycle time
+     - tCYC
+     - 8
+     - 
+     - ns
+     - 20 ns at 50 M searches/s; 8 ns (3 ns precharge) in the array benches
+   * - Precharge, ``pre`` high
+     - tPRE
+     - 3
+     - 
+     - ns
+     - 15 ns in the 20 ns cycle
+   * - Evaluate, ``pre`` low
+     - tEVAL
+     - 5
+     - 
+     - ns
+     - every bench evaluates for 5 ns
+   * - Input setup to ``pre`` falling
+     - tSU
+     - 2
+     - 
+     - ns
+     - 
+   * - Input hold after ``pre`` rising
+     - tH
+     - 1
+     - 
+     - ns
+     - 0.7 ns shown in two cycles of ``pattern``
+   * - ``pre`` falling to ``match`` rising, case 8
+     - tPD
+     - 
+     - 1.462
+     - ns
+     - ss, 1.08 V, -20 C, extracted row with its drivers, 15 fF
+   * - same, typical
+     - tPD
+     - 
+     - 0.764
+     - ns
+     - tt, 1.20 V, 27 C, model calibration
+   * - ``pre`` falling to ``match`` falling, flag that was high
+     - tFALL
+     - 
+     - 0.819
+     - ns
+     - ss, 1.08 V, -20 C, model calibration
+   * - ``clk`` rising after ``pre`` rising
+     - tCLK
+     - 1
+     - 
+     - ns
+     - the sequencer launches at ``clk``
+   * - ``test_en`` rising to ``done``
+     - 
+     - 132
+     - 132
+     - cycles
+     - ``clk`` edges, one fewer where ``test_en`` rises with the edge
+
+Figures
+-------
+
+Every figure of the specification is given with its limit, its value, the view it comes from
+and the run that made it. "CI b3b3b8f" is the clean-clone CI run of ``make check`` at commit
+b3b3b8f, whose two sign-off runs both ended with SIGNOFF PASS. The extracted row is Magic's extraction of the drawn row (capacitance
+only, fingers of each device merged). The array figures simulate 16 such rows with the
+schematic drivers, decoder and pre-driver and estimated feed wires. The schematic view is the
+xschem cell with kit junction areas. The model view is the real-number model calibrated at the
+same corner. The value is the worst over the corners, temperatures and mismatch samples that
+the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 16 30
+
+   * - Figure
+     - Limit
+     - Value
+     - Worst at
+     - View and run
+   * - Wrong flags over the eight segment cases
+     - 0
+     - 0
+     - every corner
+     - extracted row, CI b3b3b8f
+   * - Delay from ``pre`` falling to ``match``, 1.08 V
+     - 1.5 ns
+     - 1.462 ns
+     - ss, -20 C (1.319 ns at 85 C)
+     - extracted row with schematic drivers, CI b3b3b8f
+   * - Same delay, stretch
+     - 0.8 ns
+     - 1.462 ns, missed
+     - ss, -20 C
+     - extracted row with schematic drivers, CI b3b3b8f
+   * - Lowest match line with one mismatched bit, 5 ns evaluate, 1.08 V, 85 C, 20 samples
+     - 0.9 V min
+     - 1.020 V
+     - ff, sample 14
+     - extracted row, CI b3b3b8f
+   * - Same at ss and -20 C (project's own row)
+     - 0.9 V min
+     - 1.035 V
+     - sample 1
+     - extracted row, CI b3b3b8f
+   * - Wrong flags, checkerboard and inverse written and searched, tt
+     - 0
+     - 0
+     - tt
+     - 16 extracted rows, schematic periphery, CI b3b3b8f
+   * - Same at every corner
+     - 0
+     - 0
+     - every corner
+     - 16 extracted rows, schematic periphery, CI b3b3b8f
+   * - Hold noise margin of the store, 1.08 V, 20 samples
+     - 180 mV min
+     - 387 mV
+     - ff, sample 12
+     - schematic cell, CI b3b3b8f
+   * - Search energy, 64 random keys against random data
+     - 3.0 pJ
+     - 2.61 pJ
+     - tt
+     - 16 extracted rows, schematic periphery, CI b3b3b8f
+   * - Same, stretch
+     - 1.5 pJ
+     - 2.61 pJ, missed
+     - tt
+     - 16 extracted rows, schematic periphery, CI b3b3b8f
+   * - Total power with leakage at 50 M searches/s
+     - 300 uW
+     - 130.5 uW
+     - tt
+     - 16 extracted rows, schematic periphery, CI b3b3b8f
+   * - Search energy, 4096 random keys against random words
+     - 
+     - 2.65 pJ
+     - tt
+     - model, CI b3b3b8f
+   * - Total power at 50 M searches/s, 4096 random keys
+     - 
+     - 132.6 uW
+     - tt
+     - model, CI b3b3b8f
+   * - Model search delay against the transistors
+     - 15 %
+     - 5.72 %
+     - fs
+     - model against 16 extracted rows, CI b3b3b8f
+   * - Failed checks of the test-mode testbench
+     - 0
+     - 0
+     - 
+     - sequencer RTL around the model, CI b3b3b8f
+   * - Unknown test-mode outputs after reset
+     - 0
+     - 0
+     - 
+     - sequencer RTL, CI b3b3b8f
+   * - Routing and DRC violations of the sequencer
+     - 0
+     - 0
+     - 
+     - routed sequencer, CI b3b3b8f
+   * - Worst setup or hold slack, slow corner, 5 % derate
+     - 0 ns min
+     - 0.281 ns
+     - hold
+     - routed sequencer, CI b3b3b8f
+   * - Same, fast corner
+     - 0 ns min
+     - 0.119 ns
+     - hold
+     - routed sequencer, CI b3b3b8f
+   * - Wrong flags of the self-test on transistors (project's own)
+     - 0
+     - 0
+     - every corner
+     - sequencer with 16 extracted rows, CI b3b3b8f
+   * - Word latched with one cell tied low (project's own)
+     - word 6
+     - word 6
+     - tt
+     - sequencer with 16 extracted rows, CI b3b3b8f
+   * - DRC errors and LVS of the drawn row
+     - 0, match
+     - 0, match
+     - 
+     - drawn row, CI b3b3b8f
+
+Supply and temperature
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Parasitics
+   * - tt
+     - typical
+     - 1.20
+     - 27
+     - nominal
+   * - ss
+     - slow
+     - 1.08
+     - -20
+     - worst
+   * - ff
+     - fast
+     - 1.32
+     - 85
+     - best
+   * - sf
+     - slow NMOS, fast PMOS
+     - 1.08
+     - -20
+     - nominal
+   * - fs
+     - fast NMOS, slow PMOS
+     - 1.32
+     - 85
+     - nominal
+
+The macro operates from 1.08 to 1.32 V and from -20 to 85 C with no trim. The delay row is also
+run at the slow corner at 85 C, and the match-line row at 1.08 V and 85 C at every process
+corner. The crossings of the supply and temperature ranges that the corners do not take are
+listed in the README (Crossings).
+
+Test mode
+---------
+
+While ``test_en`` is low the sequencer is held in reset, its clock is gated and ``test_sel`` is
+low, so the core takes the functional inputs. After ``test_en`` rises, the release passes two
+flip-flops on ``clk`` and the sequencer takes the core over with ``test_sel``. It writes a
+checkerboard (0x5555 in even words, 0xAAAA in odd words), searches with each word's own data,
+then with each of the two stored values with each bit flipped in turn, and repeats the three
+steps with the inverse. The flags of every search are compared with the expected vector at the
+next rising edge of ``clk``. ``done`` rises 132 clock edges after ``test_en`` (two for the release,
+128 steps, one capture and one more), with ``pass`` high when no flag was wrong. Otherwise
+``fail_addr`` holds the lowest failing word of the first failing search. Every cell sees a
+single-bit mismatch against each stored value, in each segment, over the two phases.
+
+``pre`` must keep its cycle while the test runs, and ``test_en`` may rise at any phase of
+``clk``. ``pass``, ``fail_addr`` and ``done`` hold until ``test_en`` falls, which resets them.
+
+On the transistor core, with the sequencer in co-simulation, the whole sequence passed at tt
+(``make selftest`` at commit b3b3b8f). Its 16 writes and first two searches gave every flag
+right at all five corners, and a cell tied to ground in word 6 was reported as word 6 at tt
+(CI b3b3b8f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test-mode result
+     - Meaning
+   * - ``done`` high, ``pass`` high
+     - every search of both phases gave the expected flags
+   * - ``done`` high, ``pass`` low
+     - ``fail_addr`` holds the lowest failing word of the first failing search
+   * - ``done`` low
+     - the sequence is still running, or ``test_en`` is low
+
+Area
+----
+
+Area is reported only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Area
+     - Source
+   * - Word row (hawcam_row), drawn
+     - 141.8 x 7.2 um (1021 um2)
+     - Magic layout
+   * - 16 word rows
+     - 16 x 1021 um2
+     - drawn row (the core itself is not drawn)
+   * - Test sequencer (hawcam_test)
+     - 4886 um2 of cells (325, no fill) in a core of 11634 um2
+     - OpenROAD flow
+   * - Drivers, decoder and pre-driver
+     - not drawn
+     -
+
+Plots
+-----
+
+.. figure:: delay_corners.png
+
+   Delay from the ``pre`` pin to the match pin of a case 8 search at 1.08 V, extracted row with
+   its drivers, over the corners and temperature (``make delay-sweep`` at commit b3b3b8f).
+
+.. figure:: match_line.png
+
+   Match line, NOR line, ``en3`` and flag of the extracted row at tt in a case 6 search (segment 2
+   mismatched, the match line holds) and a case 8 search (CI run at commit b3b3b8f, ``word_cases`` at tt).
+
+.. figure:: butterfly.png
+
+   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit b3b3b8f, ``snm``).
+
+.. figure:: model_energy.png
+
+   Energy of each of 4096 random-key searches on the model at tt (CI run at commit b3b3b8f, ``model``).
+
+.. figure:: hawcam_row.png
+
+   The drawn word row, 141.8 x 7.2 um.

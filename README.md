@@ -13,8 +13,12 @@ Technology), section 3 and its Table 1 of the eight segment cases.
 
 The word row (hawcam_row) is drawn in Magic, DRC clean and LVS matched, and its extracted
 netlist stands for every row in the row and array benches. The drivers and the core around the
-rows are transistor schematics with estimated feed wires. The test sequencer and the
-real-number model are not built yet, and signoff/pending lists them.
+rows are transistor schematics with estimated feed wires. A real-number SystemVerilog model of
+the core, calibrated at each corner from the row and driver benches, runs the long random-key
+records. The test sequencer (hawcam_test) is synthesisable SystemVerilog on sg13g2_stdcell,
+checked around the model in Icarus, placed and routed by the stock OpenROAD flow, and run on the
+transistor core in ngspice co-simulation. doc/datasheet.rst gives the macro's figures for
+integration.
 
 ```
  key[15:0] ──►┌────────────┐ sl/slb[15:0] ┌───────────────────────────────────────┐
@@ -43,6 +47,17 @@ real-number model are not built yet, and signoff/pending lists them.
 | test_sel | in | selects the test-mode inputs |
 | match[15:0] | out | match flags, valid from the evaluate delay until the next evaluate edge |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+hawcam is hawcam_core with hawcam_test, whose own ports are these. Its test-mode outputs drive
+the core's t_key, t_we, t_addr, t_data and test_sel, and the core's match flags come back to it.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | cycle clock, 20 ns at 50 M searches/s, rising 1 ns after `pre` |
+| test_en | in | low holds the sequencer in reset with its clock gated, high runs the test |
+| pass | out | high once the test has finished with no failure |
+| fail_addr[3:0] | out | lowest failing word of the first failing search |
+| done | out | test sequence finished |
 
 ## Cycle
 
@@ -95,25 +110,147 @@ from the CI run named below). doc/hawcam_row.png shows the whole row and
 doc/hawcam_row_detail.png bits 3 to 5 with the controller, both made by `make plots` from the
 built GDS.
 
+## Real-number model
+
+model/hawcam_core.sv models hawcam_core with the core's own ports. It holds the 16 words and, at
+each falling edge of `pre`, finds the case of every word from the matches of its three segments.
+A flag that was high falls after the calibrated fall delay of the word's case, and a case 8 flag
+then rises after the calibrated rise delay, as the transparent flag latch does. A write stores
+the addressed word and drops every flag. The energy of a search is the sum of the 16 words'
+per-case energies, the energy of each search line that rises, the energy of the controls for
+one cycle and the leakage since the previous search. The figures of one corner are read at start
+from a parameter file (`+hawcam_params=FILE`), and a missing, unknown or garbled entry stops the
+simulation.
+
+The `model` bench (gen/run_model.tcl) calibrates the model at each corner and checks it against
+the transistors:
+
+1. A load deck measures the charge that one extracted row takes on each control line and search
+   line over a full swing.
+2. A row deck runs the extracted row through the eight cases with its pre-driver and search-line
+   drivers, loaded with 15 times that charge and the core's feed wires, for the delays from the
+   `pre` pin to the match pin and the per-case energies.
+3. A drivers deck gives the controls' energy per cycle, the energy of a search line and the
+   leakage.
+4. The model runs in Icarus on the searches of a short transistor run of the whole core (words
+   set by `.ic`, one warm-up search and three searches in which flags rise in some words and fall
+   in others). The core run is not used for calibration. `delay_error_pct` is the worst relative
+   error of any flag edge, from meas/model_error.tcl.
+5. The model searches 4096 random keys against 16 random words and prints its mean energy per
+   search and its power at 50 M searches/s, and writes every search's energy for the datasheet.
+
+The model books no energy for a flag that falls (0.018 pJ a flag at tt), and it gives a case 8
+flag that was already high the same rise delay as one that was low (0.7628 against 0.7639 ns at
+tt). Both were measured in the calibration and left out.
+
+The figures below come from the clean-clone CI run at commit b3b3b8f. The rise and fall delays
+are the calibrated ones, from the `pre` pin to the match pin with 15 fF, at each corner's own
+supply and temperature. The transistor search energy at tt is 2.61 pJ (`search`, 64 keys).
+
+| corner | one row's load on lat, evl, pch_n (fF) | flag rise (ns) | flag fall (ns) | delay error | model energy per search | model power at 50 M searches/s |
+|---|---|---|---|---|---|---|
+| tt | 6.65, 11.21, 9.51 | 0.764 | 0.495 | 4.99 % | 2.65 pJ | 132.6 uW |
+| ss | 6.05, 10.57, 9.14 | 1.324 | 0.819 | 3.27 % | 2.39 pJ | 119.4 uW |
+| ff | 6.79, 11.81, 9.71 | 0.530 | 0.327 | 4.43 % | 3.30 pJ | 165.0 uW |
+| sf | 6.64, 10.77, 9.49 | 1.061 | 0.606 | 3.56 % | 2.19 pJ | 109.6 uW |
+| fs | 7.13, 11.58, 9.47 | 0.634 | 0.441 | 5.72 % | 3.31 pJ | 165.3 uW |
+
+The worst error is always a rise, because the rise delay of a row depends a little on the state
+its match line was left in by the previous search (0.754 to 0.780 ns at tt), and the model uses
+their mean.
+
+## Test sequencer
+
+rtl/hawcam_test.sv is the only logic of the macro. `test_en` low resets it asynchronously, and its
+release passes two flip-flops on `clk`. An sg13g2_lgcp_1 clock gate stops the sequencer's clock
+while the synchronised enable is low, and `test_sel` is a register output. After the release the
+sequencer runs two phases, the checkerboard (0x5555 in even words, 0xAAAA in odd words) and then
+its inverse. Each phase writes the 16 words, searches with each word's own data, and then searches
+with each of the two stored values with bit `b` flipped, for `b` from 0 to 15. The flags of a
+search are captured at the next rising edge of `clk` and compared with the expected vector
+(0x5555 or 0xAAAA for an own-data search, 0 for a flipped one). The first failing search latches
+its lowest failing word in `fail_addr`. `done` rises at the 130th edge of the gated clock (128
+launches, the last capture and one more edge), with `pass` when nothing failed.
+
+| step of a phase | count | t_we | key or data | expected flags |
+|---|---|---|---|---|
+| write word w | 16 | 1 | 0x5555 or 0xAAAA by parity (inverted in the second phase) | none |
+| own-data search of word w | 16 | 0 | the value of word w | 0x5555 (even w) or 0xAAAA (odd w) |
+| flipped search | 32 | 0 | the even value with bit b flipped, then the odd value | 0x0000 |
+
+The `logic` bench (tb/hawcam_test_tb.sv, run by gen/run_logic.tcl) runs the sequencer around the
+model in Icarus with `clk` and `pre` on the 20 ns cycle, and checks every edge: the key, address,
+data and write enable of each step, the flags, `done`, `pass` and `fail_addr`. Its cases are a
+clean run, the functional inputs busy with `we` high and random key, address and data, `test_en`
+rising at eight phases of `clk` and dropped in mid-sequence with the clock running and stopped,
+and 26 runs with stuck compares forced onto the model's bit compares from the testbench (22 single
+and 4 double, at match and at mismatch, over every bit position, even and odd words, the three
+segments and both phases). Each faulty run must end with `pass` low and the word that the
+testbench's own reference of the sequence names in `fail_addr`. The reset test checks every
+output for an unknown bit after reset, with the clock running and with it stopped, and at every
+edge of every run.
+
+The `flow` bench (gen/run_flow.tcl, flow/) runs the stock OpenROAD flow of the ihp-sg13g2
+platform on the sequencer at a 20 ns clock with CORNERS = slow fast, a 5 % derate on cells and
+nets, a hold margin of 0.1 ns, plain fill before detailed routing and tracks on the cells' grid.
+The outputs to the core must settle 2 ns before the falling edge of `pre` (output delay 8 ns),
+and the flags arrive 14 to 17 ns after the clock edge that launched their search. `test_en` is
+asynchronous, with a false path to the first synchroniser stage only. The routed design is timed
+again with one corner loaded at a time, on the flow's parasitics. The flow's own `make lvs` is
+not called, because it fails as installed.
+
+| figure (CI run at commit b3b3b8f) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 1.843 ns | 2.513 ns |
+| worst hold slack | 0.281 ns | 0.119 ns |
+
+The router ends with no DRC violation and the final design has no antenna violation. The
+worst setup path runs from `match` to `fail_addr`. Synthesis gives 245 cells. The routed design
+holds 325 cells without fill (4886 um2, 42 % of its core area of 11634 um2). Synthesis merges the
+equal registers of `t_data` and the expected vector.
+
+## Test mode on transistors
+
+The `selftest` bench (gen/run_selftest.tcl, tb/selftest_cosim.sv) runs hawcam_test in ngspice's
+d_cosim with Icarus, on the transistor core with the extracted rows. `clk`, `pre` and `test_en`
+come from the bench through 1 kohm with 0.1 ns edges, each test-mode output reaches its core pin
+from a bridge with 0.1 ns edges through 1 kohm, and the match pins carry 15 fF and return to the
+sequencer through bridges at half supply. The functional pins are held busy (`we` high, a write
+of 0x0F0F to word 9 and the key 0x33CC) while `test_sel` is high. Every cell starts from `.ic` at
+the opposite of its first write. The cycle is 9.2 ns, with a 4.2 ns precharge that leaves 2 ns
+of setup after `test_sel`, the slowest input at ss, has settled. Any XSPICE device makes ngspice
+tighten its truncation-error tolerance (trtol) from 7 to 1 for the whole circuit, so the deck
+sets `xtrtol=7`, the value the other core benches run with.
+
+In CI the bench runs the first phase's 16 writes and its first two own-data searches at every
+corner and counts the wrong flags where the sequencer captures them, and a failure latched by the
+sequencer on the clean core. `selftest_fault` runs the same sequence at tt with a copy of the row,
+made in the run folder, in which bit 2 of word 6 has its store node tied to ground through
+100 ohm, and `fail_addr` must show word 6 after the first own-data search.
+
+`make selftest` runs the whole 130-cycle sequence at tt outside CI. Run at commit b3b3b8f
+(functional pins busy as above), it ended with `pass` 1, `done` 1 and `fail_addr` 0, with no wrong
+flag at any of the 128 captures, after 32.5 minutes of wall time on one thread beside the
+crossings below. The co-simulated sequencer on transistors thus writes both phases, searches
+every own value and every flipped bit, and passes on a clean core.
+
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit 719bae5 (the run
-at cef612d gave the same figures), with
-`signoff run signoff/hawcam.toml` (verdict SIGNOFF OPEN) and `signoff run
-signoff/hawcam_row.toml` (verdict SIGNOFF PASS). The rows that the specification sets on the
-extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
-device's fingers merged into one. The array rows simulate 16 such rows with the schematic
-drivers. The worst value over the corners, temperatures and mismatch samples of each row is
-given.
+Every figure below comes from the clean-clone CI run of `make check` at commit b3b3b8f, with
+`signoff run signoff/hawcam.toml` and `signoff run signoff/hawcam_row.toml`, both with the verdict
+SIGNOFF PASS. The rows that the specification sets on the extracted row simulate the drawn row,
+extracted by Magic with capacitance only and with each device's fingers merged into one. The
+array rows simulate 16 such rows with the schematic drivers. The worst value over the corners,
+temperatures and mismatch samples of each row is given.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
 | wrong flags over the eight segment cases (row, 5 corners) | at most 0 | 0 | every corner | extracted row |
 | same, the row's own configuration (tt, ss, ff) | at most 0 | 0 | every corner | extracted row |
-| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.434 ns | ss, -20 C (1.293 ns at 85 C) | extracted row with schematic drivers |
-| same delay, stretch | at most 0.8 ns | 1.434 ns, missed | ss, -20 C | extracted row with schematic drivers |
-| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.015 V | fs, sample 11 | extracted row |
-| same row at ss and -20 C (`ml_hold_cold`, from `make crossings` at cef612d) | at least 0.9 V | 1.035 V | sample 1 | extracted row |
+| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.462 ns | ss, -20 C (1.319 ns at 85 C) | extracted row with schematic drivers |
+| same delay, stretch | at most 0.8 ns | 1.462 ns, missed | ss, -20 C | extracted row with schematic drivers |
+| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.020 V | ff, sample 14 | extracted row |
+| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.035 V | sample 1 | extracted row |
 | wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, schematic drivers |
 | same, every corner | at most 0 | 0 | every corner | 16 extracted rows, schematic drivers |
 | hold noise margin at 1.08 V (5 corners, 20 samples) | at least 180 mV | 387 mV | ff, sample 12 | schematic cell |
@@ -121,16 +258,21 @@ given.
 | same, stretch | at most 1.5 pJ | 2.61 pJ, missed | tt | 16 extracted rows, schematic drivers |
 | total power with leakage at 50 M searches/s | at most 300 uW | 130.5 uW | tt | 16 extracted rows, schematic drivers |
 | drawn row DRC errors and LVS | 0 and a match | 0 and a match | | drawn row |
-| model search delay against the transistors | at most 15 % | not built | | |
-| test-mode bench, reset test, flow violations and slack | 0 and 0 ns | not built | | |
+| model search delay against the transistors (5 corners) | at most 15 % | 5.72 % | fs | model against 16 extracted rows |
+| failed checks of the test-mode bench | 0 | 0 | | sequencer RTL around the model |
+| unknown test-mode outputs after reset | 0 | 0 | | sequencer RTL |
+| routing and DRC violations of the sequencer | 0 | 0 | | routed sequencer |
+| worst setup or hold slack at the slow corner, 5 % derate | at least 0 ns | 0.281 ns (hold) | | routed sequencer |
+| same at the fast corner | at least 0 ns | 0.119 ns (hold) | | routed sequencer |
+| wrong flags of the self-test on transistors (project's own, 5 corners) | 0 | 0 | every corner | sequencer with 16 extracted rows |
+| word latched by the self-test with a broken cell (project's own, tt) | word 6 | word 6 | tt | sequencer with 16 extracted rows |
 
-The stretch rows gate nothing. The rows that are not built stand in signoff/pending with their
-reasons, together with the parts of the design that are not built yet.
+The stretch rows gate nothing. signoff/pending holds no row and no part of the design.
 
 `ml_hold` also prints the highest level of nl at the moment en3 crosses half supply in every
 case 6 search, where nl must already have turned the match-line stack's nl device off. Over the
-20 samples of the same run it is 0.280 V at tt, 0.253 V at ss, 0.318 V at ff, 0.309 V at sf and
-0.249 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
+20 samples of the same run it is 0.280 V at tt, 0.256 V at ss, 0.312 V at ff, 0.318 V at sf and
+0.248 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
 drain voltage, from a DC sweep of the device alone at 85 C, run once in ngspice outside the
 benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The margin is smallest at ff, and at ff's own 1.32 V it is gone (see Crossings).
 
@@ -143,49 +285,63 @@ which writes the checkerboard and its inverse into the extracted array at every 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of the
 specification's supply and temperature ranges that the locked corners do not take. The core has
 no resistor or capacitor of its own, only estimated wire loads, so there is no crossing of
-passives against transistors. The figures below come from one run of `make crossings` at commit
-cef612d, on the extracted row as above.
+passives against transistors. The figures below come from `make crossings` at commit b3b3b8f, on
+the extracted row with the pre-driver at its measured load. The two core crossings were run again
+once `selftest` had been added to them (`tclsh gen/crossings.tcl 7 core_fast_hot_low
+core_sf_high_cold`), so their pattern figures come from that second run.
 
-| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises | delay | pattern wrong flags |
-|---|---|---|---|---|---|---|---|
-| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.035 V | 0.219 V | 1.434 ns | |
-| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.016 V | 0.318 V | 0.792 ns | 0 |
-| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.244 V | 0.410 V | 0.642 ns | |
-| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.026 V | 0.220 V | 1.042 ns | |
-| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.240 V | 0.415 V | | |
-| sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 |
+| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises | delay | pattern wrong flags | self-test wrong flags |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.035 V | 0.215 V | 1.462 ns | | |
+| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.020 V | 0.312 V | 0.803 ns | 0 | 0 |
+| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.249 V | 0.407 V | 0.652 ns | | |
+| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.029 V | 0.216 V | 1.061 ns | | |
+| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.245 V | 0.408 V | | | |
+| sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 |
 
-Every row held at every crossing. The slow and cold `ml_hold` first stopped in one of its 20
-samples with a time step too small at the `pre` pin. The row benches now shunt every node with
-1 Tohm, all 20 samples run, and the case stands as the row `ml_hold_cold` of
-signoff/hawcam.toml. The replica race is closest at ff and 1.32 V, where nl is still at up to
-0.415 V when en3 rises, above the 0.35 V threshold of the nl device at 85 C, and the match line
-still holds 1.240 V there (see Design review, R13). The run took 30.1 minutes of wall time and
-71.5 processor minutes on 8 cores.
+Every row held at every crossing. At commit cef612d, before the row benches took the pre-driver's
+measured load, the slow and cold `ml_hold` stopped in one of its 20 samples with a time step too
+small at the `pre` pin. The row benches now shunt every node with 1 Tohm, all 20 samples run, and
+the case stands as the row `ml_hold_cold` of signoff/hawcam.toml. The replica race is closest at
+ff and 1.32 V, where nl is still at up to 0.408 V when en3 rises, above the 0.35 V threshold of
+the nl device at 85 C, and the match line still holds 1.245 V there (see Design review, R13).
+The five row crossings took 9.5 minutes of wall time and the two core crossings 14.5 minutes, on
+8 cores beside `make selftest`. Their processor time was not measured.
 
 ## Tools
 
-The project needs the SG13G2 PDK (under `PDK_ROOT`), xschem, ngspice, Magic, Tcl 8.6 and the
-`signoff` command, which is the project's sign-off and runs the kit's KLayout DRC deck and
-netgen for LVS itself. `signoff run signoff/hawcam.toml` judges every row of the specification
-and `signoff run signoff/hawcam_row.toml` the drawn row alone. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failed item stands
-in signoff/pending, which CI prints. The layout pictures need KLayout's Python module (the
-interpreter in `PYTHON_EXE`), because KLayout takes no Tcl. No package named by the
-specification had to be replaced.
+The project needs the SG13G2 PDK (under `PDK_ROOT`), xschem, ngspice with its XSPICE code models
+and the Icarus link (ivlng), Magic, Icarus Verilog, Yosys, OpenROAD and KLayout with the stock
+OpenROAD-flow-scripts (under `FLOW_HOME`), Tcl 8.6 and the `signoff` command, which is the
+project's sign-off and runs the kit's KLayout DRC deck and netgen for LVS itself. `signoff run
+signoff/hawcam.toml` judges every row of the specification and `signoff run
+signoff/hawcam_row.toml` the drawn row alone. Only a run whose last line is `SIGNOFF PASS` is
+signed off. A last line of `SIGNOFF OPEN` means that every failed item stands in
+signoff/pending, which CI prints. The layout pictures need KLayout's Python module (the
+interpreter in `PYTHON_EXE`), because KLayout takes no Tcl, and the datasheet's plots need
+gnuplot (Debian's gnuplot-nox), which CI does not use. No package named by the specification had
+to be replaced.
+
+Icarus 13 compiles the kit's cell models only with `-gno-specify`, and it needs the kit's
+sg13g2_udp.v beside sg13g2_stdcell.v. Inside the model it got `$isunknown` of a concatenation
+with an array element and `$countones` of a 16-bit `a & ~b` wrong, and the model avoids both.
 
 ## Use
 
 ```
-make demo       # the whole core at tt writing and searching the checkerboard (about 8 minutes)
-make layout     # the drawn row's GDS in build/layout
-make plots      # the layout pictures in doc/ from that GDS
-make crossings  # each block's shortest bench at the crossings, outside CI
-make check      # netlists, layout and benches, signoff run on each configuration, the pending list, the tests
+make demo            # the whole core at tt writing and searching the checkerboard (about 8 minutes)
+make layout          # the drawn row's GDS in build/layout
+make plots           # the layout pictures in doc/ from that GDS
+make crossings       # each block's shortest bench at the crossings, outside CI
+make selftest        # the whole test sequence on the transistor core at tt, outside CI (30 minutes)
+make delay-sweep     # case 8 delay at every corner and three temperatures, for the datasheet
+make datasheet-plots # the datasheet's plots from a signoff run (RUN=) and the delay sweep
+make check           # netlists, layout and benches, signoff run on each configuration, the pending list, the tests
 ```
 
 `make test` runs the tcltest tests of the measurement scripts and of the finger merge alone, and
-`signoff sim signoff/hawcam.toml BENCH --corner tt` one bench at one corner.
+`signoff sim signoff/hawcam.toml BENCH --corner tt` one bench at one corner. The `logic` and
+`flow` benches take no corner.
 
 ## Layout of the project
 
@@ -193,39 +349,50 @@ make check      # netlists, layout and benches, signoff run on each configuratio
 |---|---|
 | cells/ | xschem schematics of the leaf cells, one block a file |
 | layout/ | Magic scripts of the row's tiles and of the row |
-| gen/ | Tcl generators of the row, array, drivers, core and bench decks, one a bench |
-| meas/ | measurement scripts (flags, delay, lowest match line, noise margin, energy) |
+| rtl/ | the test sequencer, synthesisable SystemVerilog |
+| model/ | the real-number model of the core and its testbench |
+| tb/ | the sequencer's testbench and its co-simulation wrapper |
+| flow/ | the OpenROAD flow's design configuration, constraints and hooks |
+| gen/ | Tcl generators of the row, array, drivers, core and bench decks, and the command benches |
+| meas/ | measurement scripts (flags, delay, lowest match line, noise margin, energy, model calibration and error, flow figures) |
 | signoff/ | the two configurations, the specification's limits, the drawn row's own limits and the pending list |
 | tests/ | tcltest tests, their cases, and the planted faults |
-| doc/ | the design review table, the design failures and the layout pictures |
+| doc/ | the datasheet, the design review table, the design failures, the plots and their scripts |
 
 ## Planted faults
 
 | fault | configuration | patch | caught by |
 |---|---|---|---|
 | the two segment 3 cells take their search lines crossed, in the netlist and the layout's labels alike | hawcam | tests/faults/crossed_search_lines.patch | word_cases |
+| the output PMOS of the evl driver is 3.2 um wide instead of 32 um, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.862 ns at ss and -20 C, against 1.462 ns without it) |
+| the sequencer loads fail_addr at every failing search, not only at the first | hawcam | tests/faults/last_failure_latched.patch | logic_bench (126 failed checks) |
 | the Via1 that takes t1 off the chain pad between bits 14 and 15 is left out | hawcam_row | tests/faults/dropped_t1_via.patch | LVS |
 
-Both were caught in the CI run above.
+All four were caught in the CI run at commit b3b3b8f. The figures in brackets come from
+`signoff sim` runs of the patched copy in the working tree, not kept.
 
 ## Simulation cost
 
 | run | wall time | processor time |
 |---|---|---|
-| `.ci/run` on 8 cores (whole `make check`) at cef612d | 19.4 min | 123.4 min |
+| `.ci/run` on 8 cores (whole `make check`) at b3b3b8f | 22.9 min | 172.4 min |
+| `.ci/run` at cef612d, before the model, the sequencer and the self-test | 19.4 min | 123.4 min |
 | the same at 719bae5, with the 20 runs of `ml_hold_cold` | 26.3 min | 175.8 min |
-| one pattern deck (36 array cycles of 8 ns) in the CI run at cef612d | 756 to 842 s | |
-| the same in the CI run at 719bae5 | 1015 to 1094 s | |
-| one pattern deck of one phase (18 cycles), two at tt beside the eight search decks | 443 to 458 s | |
-| one search deck (9 searches at 20 ns) in the CI run at cef612d | 385 to 393 s | |
-| one ml_hold run (row, 2 writes and 32 searches) in the CI run at cef612d | 19 s | |
+| one pattern bench (two decks of 18 cycles side by side) in the CI run at b3b3b8f | 673 to 712 s | |
+| the search bench (eight decks of nine searches side by side) in the same run | 544 s | |
+| one selftest run (18 cycles of 9.2 ns after the release) in the same run | 316 to 352 s | |
+| one model bench (four decks) in the same run | 148 to 371 s | |
+| the flow bench in the same run | 80 s | |
+| one selftest run at tt alone (`signoff sim`) | | 5.3 min |
+| one model bench at tt alone (`signoff sim`) | 2 min | 2.7 min |
+| `make selftest` (130 cycles at tt) at b3b3b8f, beside the crossings | 32.5 min | |
 
-The CI times are those of `make check` in the two runs named (1162.8 s wall and 7401.8 s user at
-cef612d, 1576.0 s and 10548.5 s at 719bae5). In the second run the five pattern decks passed the
-15 minutes allowed for one run, so the pattern bench now runs its two phases as two decks side by
-side, each on one thread in its own folder, as the search bench runs its eight. The one-phase
-figure is from `signoff sim signoff/hawcam.toml pattern search --corner tt` on the split decks.
-The extracted row has 348 devices, one a finger, against 215 in the schematic, and the pattern
-deck at tt took 17.5 processor minutes on that netlist against 6.8 on the schematic core (one
-`signoff sim` run before commit 653e16f, not kept). Merged back to 211 devices a row, the core
-decks run about a quarter faster. A 2-core machine needs about 1.5 hours for the whole check.
+The CI times are those of `make check` in the runs named (1376.5 s wall and 10345.5 s user at
+b3b3b8f). In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
+run, so the pattern bench runs its two phases as two decks side by side, each on one thread in
+its own folder, as the search bench runs its eight. The long command benches come first in
+signoff/hawcam.toml, so that they start early and the many short row runs fill the cores at the
+end. The extracted row has 348 devices, one a finger, against 215 in the schematic, and the
+pattern deck at tt took 17.5 processor minutes on that netlist against 6.8 on the schematic core
+(one `signoff sim` run before commit 653e16f, not kept). Merged back to 211 devices a row, the
+core decks run about a quarter faster. A 2-core machine needs about 1.5 hours for the whole check.

@@ -116,7 +116,7 @@ plot \"[file join $work butterfly_d.dat]\" using 1:2 with lines title \"db from 
 set in [open [need [file join $run spec model tt model_energy.txt]]]
 set energies {}
 foreach line [split [read $in] \n] {
-    if {[string is double -strict [lindex $line end]] && [llength $line] > 0} {
+    if {[llength $line] > 0 && [wave::is_number [lindex $line end]]} {
         lappend energies [lindex $line end]
     }
 }

@@ -35,22 +35,6 @@ namespace eval model_bench {
     variable core_tail_ns 3.0
 }
 
-# key that puts the row's stored word in a case, as the word_cases bench does: segment 1 misses
-# on bit 1, segment 2 on bit 9 and segment 3 on bit 15
-proc model_bench::case_key {word case} {
-    set key $word
-    if {$case <= 4} {
-        set key [expr {$key ^ 0x0002}]
-    }
-    if {$case in {2 4 5 6}} {
-        set key [expr {$key ^ 0x0200}]
-    }
-    if {$case in {3 4 5 7}} {
-        set key [expr {$key ^ 0x8000}]
-    }
-    return $key
-}
-
 proc model_bench::supply_lines {blocks} {
     variable supplies
     set lines {}
@@ -118,7 +102,7 @@ proc model_bench::row_cycles {} {
         if {$case eq "write"} {
             lappend cycles [deck::write_cycle 0 $deck::stored]
         } else {
-            lappend cycles [deck::search_cycle [case_key $deck::stored $case]]
+            lappend cycles [deck::search_cycle [deck::case_key $deck::stored $case]]
         }
     }
     return [stim::schedule $cycles]

@@ -5,23 +5,12 @@ source [file join [file dirname [info script]] deck.tcl]
 
 set outdir [deck::outdir]
 
-# the eight segment cases against the stored word and against its complement; cases 1 to 4 miss
-# in segment 1 (bit 1), segment 2 misses on bit 9 and segment 3 on bit 15
+# the eight segment cases against the stored word and against its complement
 set cycles {}
 foreach word [list $deck::stored [expr {$deck::stored ^ 0xFFFF}]] {
     lappend cycles [deck::write_cycle 0 $word]
     foreach case {1 2 3 4 5 6 7 8} {
-        set key $word
-        if {$case <= 4} {
-            set key [expr {$key ^ 0x0002}]
-        }
-        if {$case in {2 4 5 6}} {
-            set key [expr {$key ^ 0x0200}]
-        }
-        if {$case in {3 4 5 7}} {
-            set key [expr {$key ^ 0x8000}]
-        }
-        lappend cycles [deck::search_cycle $key]
+        lappend cycles [deck::search_cycle [deck::case_key $word $case]]
     }
 }
 set timed [stim::schedule $cycles]

@@ -61,6 +61,22 @@ proc deck::bus {name width} {
     return $nets
 }
 
+# key that puts a stored word in a segment case: segment 1 misses on bit 1, segment 2 on bit 9
+# and segment 3 on bit 15, so cases 1 to 4 miss in segment 1
+proc deck::case_key {word case} {
+    set key $word
+    if {$case <= 4} {
+        set key [expr {$key ^ 0x0002}]
+    }
+    if {$case in {2 4 5 6}} {
+        set key [expr {$key ^ 0x0200}]
+    }
+    if {$case in {3 4 5 7}} {
+        set key [expr {$key ^ 0x8000}]
+    }
+    return $key
+}
+
 proc deck::write_cycle {addr data {precharge 3.0} {early 0}} {
     return [dict create op write addr $addr data $data key 0 precharge_ns $precharge early $early]
 }

@@ -230,6 +230,11 @@ A wrong sign hidden by a mean
    so a line whose source took charge back passed where its partner was larger. Each line is
    now checked on its own first (``tests/model_calibration.test``).
 
+Infinite values in the calibration
+   Tcl's ``string is double`` took ``Inf`` as a number, so an infinite parameter could reach the
+   model's file, and the datasheet's energy plot read its record the same way. Both now accept
+   plain decimal numbers only, and a negative leakage fails the calibration.
+
 Icarus 13 on expressions over arrays
    ``$isunknown`` of a concatenation that holds an element of a net array returned 1 for known
    values, so every flag of the model stayed unknown, and ``$countones`` of a 16-bit ``a & ~b``

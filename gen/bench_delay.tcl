@@ -26,7 +26,27 @@ for {set i 0} {$i < 16} {incr i} {
 }
 lappend lines {*}[deck::row_lines $timed 0] {*}[deck::row_instance]
 
+# stages of the last search: label, node and edge
+set stages {
+    evl evl rise
+    m1 xdut.m1 fall
+    en3 xdut.en3 rise
+    ml xdut.ml fall
+    match match rise
+}
+set saves {vdd pre}
+foreach {label node direction} $stages {
+    lappend saves $node
+}
+lappend saves xdut.nl
+
 # fine steps, so the crossings are not interpolated across 100 ps
-lappend lines {*}[deck::tail [deck::stop_time $timed] {vdd pre match} delay.txt 10p {} $deck::row_options]
+lappend lines {*}[deck::tail [deck::stop_time $timed] $saves delay.txt 10p {} $deck::row_options]
 deck::write $outdir/delay.sp $lines
-spicelib::write $outdir/delay.expect "supply v(vdd)\ntrig v(pre) fall 3\ntarg v(match) rise\n"
+
+set text "supply v(vdd)\ntrig v(pre) fall 3\ntarg v(match) rise\n"
+foreach {label node direction} $stages {
+    append text "stage $label v($node) $direction\n"
+}
+append text "low nl v(xdut.nl)\n"
+spicelib::write $outdir/delay.expect $text

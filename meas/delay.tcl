@@ -9,11 +9,24 @@ proc edge {word path number} {
     return $word
 }
 
+# labels become part of figure names
+proc label {word path number taken} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $word]} {
+        error "$path: line $number: label must be lower-case letters, digits and underscores, not '$word'"
+    }
+    if {$word in $taken} {
+        error "$path: line $number: label '$word' given twice"
+    }
+    return $word
+}
+
 wave::main "delay.tcl DATA SPEC" 2 {
     lassign $argv data_path spec_path
     set supply ""
     set trigger ""
     set target ""
+    set stages {}
+    set lows {}
     foreach entry [wave::read_spec $spec_path] {
         set arguments [lassign $entry number keyword]
         switch -- $keyword {
@@ -37,6 +50,21 @@ wave::main "delay.tcl DATA SPEC" 2 {
                 lassign $arguments column direction
                 set target [list $column [edge $direction $spec_path $number]]
             }
+            stage {
+                if {[llength $arguments] != 3} {
+                    error "$spec_path: line $number: stage takes a label, a column and an edge"
+                }
+                lassign $arguments name column direction
+                set name [label $name $spec_path $number [dict keys $stages]]
+                dict set stages $name [list $column [edge $direction $spec_path $number]]
+            }
+            low {
+                if {[llength $arguments] != 2} {
+                    error "$spec_path: line $number: low takes a label and a column"
+                }
+                lassign $arguments name column
+                dict set lows [label $name $spec_path $number [dict keys $lows]] $column
+            }
             default {
                 error "$spec_path: line $number: unknown keyword '$keyword'"
             }
@@ -58,6 +86,34 @@ wave::main "delay.tcl DATA SPEC" 2 {
     set start [wave::cross $times [wave::column $table $column] $half $direction $count]
     lassign $target column direction
     set end [wave::cross_after $times [wave::column $table $column] $half $direction $start]
+
+    # every stage from the same trigger edge
+    set stage_times {}
+    dict for {name stage} $stages {
+        lassign $stage column direction
+        if {[catch {wave::cross_after $times [wave::column $table $column] $half $direction $start} crossing]} {
+            error "stage $name: $crossing"
+        }
+        dict set stage_times $name $crossing
+    }
+
+    # lowest levels between the trigger and the target
+    set low_levels {}
+    dict for {name column} $lows {
+        if {[catch {wave::minimum $times [wave::column $table $column] $start $end} lowest]} {
+            error "low $name: $lowest"
+        }
+        dict set low_levels $name $lowest
+    }
+
     puts [format "trigger at %.4f ns, target at %.4f ns" [expr {$start * 1e9}] [expr {$end * 1e9}]]
     puts [format "eval_to_flag_ns = %.4f" [expr {($end - $start) * 1e9}]]
+    dict for {name crossing} $stage_times {
+        puts [format "stage_%s_ns = %.4f" $name [expr {($crossing - $start) * 1e9}]]
+    }
+    dict for {name lowest} $low_levels {
+        lassign $lowest level when
+        puts [format "lowest %s at %.4f ns" $name [expr {$when * 1e9}]]
+        puts [format "%s_min_v = %.4f" $name $level]
+    }
 }

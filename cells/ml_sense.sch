@@ -108,8 +108,8 @@ C {lab_pin.sym} 860 30 0 1 {name=l27 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 860 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {skewed high: early trip} 930 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=Mn_sense
-l=0.13u
-w=0.15u
+l=0.26u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -119,7 +119,7 @@ C {lab_pin.sym} 860 190 0 1 {name=l29 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 820 220 0 0 {name=l30 sig_type=std_logic lab=ml}
 C {lab_pin.sym} 860 250 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 220 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {skewed high: early trip} 930 210 0 0 0.2 0.2 {}
+T {skewed high at twice the minimum area: mismatch of the trip halved} 930 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 440 0 0 {name=Mkeep
 l=0.3u
 w=0.15u

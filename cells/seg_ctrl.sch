@@ -264,8 +264,8 @@ C {lab_pin.sym} 2120 220 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {wide NOR pull-up: en3 drives the sense stack} 2170 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_nor1
 l=0.13u
-w=0.15u
-ng=1
+w=3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -274,7 +274,7 @@ C {lab_pin.sym} 2120 410 0 1 {name=l109 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 2080 440 0 0 {name=l110 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2120 470 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 440 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {minimum: rep is high until the timer ends} 2170 430 0 0 0.2 0.2 {}
+T {wide: the low trip holds en3 until rep is under the nl threshold} 2170 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 660 0 0 {name=Mn_nor2
 l=0.13u
 w=0.3u

@@ -179,6 +179,37 @@ First search from rest
    2.0 pJ against 2.5 pJ), which lowered the average. Each deck now opens with a search that is
    not counted.
 
+Margin over mismatch
+--------------------
+
+Failures met while the drawn row was sized for mismatch. Figures come from ``signoff sim`` runs
+of the named bench on the extracted row, run in the working tree before the commit that closed
+each one, at ss, 1.08 V and -20 C unless stated. Those runs were not kept.
+
+Schematic timing 380 ps optimistic, nl starved in a matching word
+   The schematic row gave 1.084 ns from ``pre`` to the match flag, the drawn row 1.462 ns, and
+   over 20 mismatch samples the drawn row took 1.398 to 1.533 ns. The schematic devices carry no
+   junction area and the schematic has no wire, so every node of it is lighter than the drawn
+   one. The larger part of the gap was nl's route. On Metal3 at 2.2 um it lay between the vg
+   and t0 tracks and coupled 5.06 fF to vg and 1.91 fF to t0, which fall in every search that
+   passes segment 1, so in a matching word nl fell from 1.08 to 0.71 V before the flag rose and
+   the ``nl`` device under ml had little overdrive left when en3 rose. nl now runs on Metal5,
+   reached by one via stack a pad, which leaves 1.62 fF to vg and none worth counting to t0,
+   and the lowest nl of the case 8 search is 0.84 V. The rest of nl's fall comes from vg and the
+   segment 2 stack nodes inside the cam_xor tiles, which were not redrawn.
+
+Race reopened by nl's new route
+   The Metal5 route took away the push that vg's coupling gave nl in case 6, so at ff, 1.32 V
+   and 85 C nl stood at 0.406 V when en3 rose, against 0.387 V before. The en3 detector now
+   trips low. Its rep NMOS (Mn_nor1) grew from 0.15 to 3 um, so en3 waits until rep is near
+   0.3 V. With 1.5 um the highest nl over 20 samples at that crossing was 0.325 V, over the
+   0.30 V row, and 3 um gave 0.273 V at the cost of 60 ps of delay.
+
+Metal5 rep beside nl
+   Drawn on Metal5 beside nl to share its coupling, rep put 1.85 fF onto nl, so rep's fall in
+   case 6 would have pulled a matching nl down. rep keeps its own Metal3 run, over the same
+   length as nl.
+
 Model and test mode
 -------------------
 

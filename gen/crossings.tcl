@@ -21,8 +21,14 @@ set runs {}
 foreach {name process vdd temp} $crossings {
     lappend runs $name $process $vdd $temp {snm word_cases ml_hold delay}
 }
-# the replica race is closest at high supply, where the skewed en3 detector fires earliest
-lappend runs race_fast_high_hot ff 1.32 85 ml_hold
+set samples [dict create]
+
+# The replica race is closest at high supply, where the en3 detector fires earliest, so it is run
+# over the mismatch samples at both corners with a fast nl device.
+foreach {name process} {race_fast_high_hot ff race_sf_high_hot sf} {
+    lappend runs $name $process 1.32 85 ml_hold
+    dict set samples $name 20
+}
 lappend runs core_fast_hot_low ff 1.08 85 {pattern selftest} core_sf_high_cold sf 1.32 -20 {pattern selftest}
 
 set failed {}
@@ -31,9 +37,10 @@ foreach {name process vdd temp benches} $runs {
         continue
     }
     set out build/crossings/$name
-    puts "crossing $name: $process, $vdd V, $temp C: $benches"
+    set count [expr {[dict exists $samples $name] ? [dict get $samples $name] : 0}]
+    puts "crossing $name: $process, $vdd V, $temp C, $count samples: $benches"
     if {[catch {exec signoff sim signoff/hawcam.toml {*}$benches --corner $process \
-            --at vdd=$vdd --at temp=$temp -j $cores --out $out >@ stdout 2>@ stderr}]} {
+            --at vdd=$vdd --at temp=$temp --samples $count -j $cores --out $out >@ stdout 2>@ stderr}]} {
         lappend failed $name
     }
 }

@@ -81,8 +81,7 @@ foreach bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 }
 set joins [dict create \
     wl $words \
-    vg [concat {xctrl vg} [concat {*}[lmap name $bits2 {list $name vg}]] {xreplica vg}] \
-    nl [concat {xctrl nl} [concat {*}[lmap name $bits2 {list $name nl}]] {xsense nl}]]
+    vg [concat {xctrl vg} [concat {*}[lmap name $bits2 {list $name vg}]] {xreplica vg}]]
 
 # m1 and t0 share the chain track, at the two ends of the row
 set chains {m1 {xbit0 up xctrl m1} t0 {xbit14 up xsense t0}}
@@ -97,34 +96,50 @@ foreach {net pads} [concat $joins $chains] {
     dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
 }
 
-# rep: Via2 on each pad's centre and a Metal4 stub up to its own run
+# vias and landings stacked on one point, bottom up
+proc stack {cx y layers} {
+    foreach layer $layers {
+        set half [expr {[string match via* $layer] ? 0.1 : 0.19}]
+        rect $layer [expr {$cx - $half}] [expr {$y - $half}] [expr {$cx + $half}] [expr {$y + $half}]
+    }
+}
+
+# nl runs on Metal5 through one via stack a pad. On Metal3 it lay beside the vg and t0 tracks,
+# which fall in every search that passes segment 1, and a matched nl fell from 1.08 to 0.78 V at
+# ss. rep keeps its Metal3 run, reached from its pads at 2.8 by Metal4 stubs over the wl track, and
+# nl and rep span the same length. A Metal5 rep run beside nl coupled 1.9 fF onto it.
+set run_x(nl) {}
+foreach {name pin} [concat {xctrl nl} [concat {*}[lmap name $bits2 {list $name nl}]] {xsense nl}] {
+    lassign [pin $name $pin] layer x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    stack $cx [frame::track_y nl] {via2 m3 via3 m4 via4}
+    lappend run_x(nl) $cx
+}
+
 lassign $frame::rep_run run_y run_width
 set pad_y [frame::track_y rep]
-set xs {}
+set run_x(rep) {}
 foreach {name pin} {xctrl rep xreplica rep xsense rep} {
     lassign [pin $name $pin] layer x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
-    foreach y [list $pad_y $run_y] {
-        rect m3 [expr {$cx - 0.19}] [expr {$y - 0.19}] [expr {$cx + 0.19}] [expr {$y + 0.19}]
-        rect via3 [expr {$cx - 0.1}] [expr {$y - 0.1}] [expr {$cx + 0.1}] [expr {$y + 0.1}]
-    }
-    rect via2 [expr {$cx - 0.1}] [expr {$pad_y - 0.1}] [expr {$cx + 0.1}] [expr {$pad_y + 0.1}]
+    stack $cx $pad_y {via2 m3 via3}
     rect m4 [expr {$cx - 0.19}] [expr {$pad_y - 0.19}] [expr {$cx + 0.19}] [expr {$run_y + 0.19}]
-    lappend xs $cx
+    stack $cx $run_y {via3 m3}
+    lappend run_x(rep) $cx
 }
 
-# nl and the rep run span the same length of Metal3
-lassign [dict get $spans nl] x1 x2
-set common [list [expr {min($x1, [tcl::mathfunc::min {*}$xs] - 0.3)}] \
-    [expr {max($x2, [tcl::mathfunc::max {*}$xs] + 0.3)}]]
-dict set spans nl $common
+set all [concat $run_x(nl) $run_x(rep)]
+set common [list [expr {[tcl::mathfunc::min {*}$all] - 0.3}] [expr {[tcl::mathfunc::max {*}$all] + 0.3}]]
 dict for {net span} $spans {
     set track [expr {$net in {m1 t0} ? "chain" : $net}]
     draw_track $track {*}$span
 }
-set half [expr {$run_width / 2.0}]
-rect m3 [lindex $common 0] [expr {$run_y - $half}] [lindex $common 1] [expr {$run_y + $half}]
-dict set spans rep $common
+set runs [list nl m5 [frame::track_y nl] 0.3 rep m3 $run_y $run_width]
+foreach {net layer y width} $runs {
+    set half [expr {$width / 2.0}]
+    rect $layer [lindex $common 0] [expr {$y - $half}] [lindex $common 1] [expr {$y + $half}]
+    dict set spans $net $common
+}
 
 # evl and pch_n reach the sense tile by Metal4 trunks of its own, which the core joins to the
 # controller's trunks once below the array. A Metal3 line along every row would switch about
@@ -181,9 +196,9 @@ port_label vdd [list m1 0 6.6 1.0 7.2]
 port_label vss [list m1 0 0 1.0 0.6]
 
 # probe labels on the nets that the benches watch
-foreach {net y} [list nl [frame::track_y nl] rep $run_y] {
+foreach {net layer y width} $runs {
     lassign [dict get $spans $net] x1 x2
-    port_label $net [list m3 $x1 [expr {$y - 0.15}] [expr {$x1 + 0.5}] [expr {$y + 0.15}]] 0
+    port_label $net [list $layer $x1 [expr {$y - 0.15}] [expr {$x1 + 0.5}] [expr {$y + 0.15}]] 0
 }
 foreach net {en3 ml} {
     port_label $net [pin xsense $net] 0

@@ -69,14 +69,23 @@ proc ml_sense_tile::draw {} {
     # pch_n across to the stack precharges
     rect m2 0.41 4.50 7.04 4.70
 
-    # en3 detector NMOS: Mn_evl, Mn_nor2, Mn_nor1
-    rect ndiff 2.45 0.90 3.83 1.20
-    rect ndiff 3.83 0.90 4.61 1.05
-    rect ndiff 4.61 0.90 4.91 1.20
-    foreach x {3.05 4.68} {
-        rect m1 $x 0.60 [expr {$x + 0.16}] 1.18
-        rect ndc $x 0.97 [expr {$x + 0.16}] 1.13
+    # en3 detector NMOS: Mn_evl, Mn_nor2, then the two fingers of Mn_nor1 on the rep gates of the
+    # PMOS, with vss between them and en3 on both sides
+    rect ndiff 2.45 0.90 3.55 1.20
+    rect ndiff 3.55 0.90 4.91 2.40
+    rect m1 3.05 0.60 3.21 1.18
+    rect ndc 3.05 0.97 3.21 1.13
+    rect m1 4.13 0.60 4.29 2.38
+    rect ndc 4.13 0.97 4.29 2.33
+    rect m1 4.68 0.92 4.84 2.38
+    rect ndc 4.68 0.97 4.84 2.33
+
+    # en3 strap between the drains
+    foreach x {3.60 4.68} {
+        rect m1 [expr {$x - 0.03}] 1.35 [expr {$x + 0.19}] 1.65
+        rect via1 [expr {$x - 0.02}] 1.40 [expr {$x + 0.18}] 1.60
     }
+    rect m2 3.52 1.40 4.92 1.60
 
     # en3 detector PMOS: Mp_evl, Mp_nor1, Mp_nor2
     rect pdiff 2.45 5.75 3.00 6.25
@@ -90,7 +99,7 @@ proc ml_sense_tile::draw {} {
     rect poly 2.80 0.72 2.93 6.43
     rect poly 3.35 0.72 3.48 6.43
     rect poly 4.41 0.72 4.54 6.43
-    rect poly 3.88 3.85 4.01 6.43
+    rect poly 3.88 0.72 4.01 6.43
     rect poly 4.94 3.85 5.07 6.43
     rect poly 3.88 3.85 4.54 4.15
     rect poly 3.18 3.85 3.48 4.15
@@ -227,12 +236,11 @@ proc ml_sense_tile::draw {} {
     rect poly 9.23 4.85 9.36 6.43
     rect poly 9.78 5.53 10.08 6.43
 
-    # Mn_sense
-    rect ndiff 8.33 0.90 8.63 1.20
-    rect ndiff 8.63 0.90 8.90 1.05
-    rect ndiff 8.90 0.90 9.20 1.20
+    # Mn_sense, its gate widened to 0.26 over the diffusion
+    rect ndiff 8.33 0.90 9.27 1.20
     rect m1 8.40 0.60 8.56 1.18
     rect ndc 8.40 0.97 8.56 1.13
+    rect poly 8.67 0.72 8.93 1.38
     rect poly 8.70 0.72 8.83 6.43
 
     # ml gate contact
@@ -243,7 +251,8 @@ proc ml_sense_tile::draw {} {
 
     # sense from both drains to the keeper gate and on to the latch
     rect m1 8.95 0.92 9.13 6.23
-    rect ndc 8.97 0.97 9.13 1.13
+    rect m1 8.95 0.92 9.20 1.18
+    rect ndc 9.04 0.97 9.20 1.13
     rect pdc 8.95 5.32 9.11 6.18
     rect m1 8.95 4.52 11.35 4.68
     rect m1 9.85 4.52 10.01 5.81

@@ -19,6 +19,14 @@ for {set k 0} {$k < 64} {incr k} {
     lappend keys [expr {int(rand() * 65536)}]
 }
 
+# each supply group of the core on a source of its own, with the flags read against the row supply
+set supplies [dict values $deck::core_supplies]
+set saves [concat $supplies [lmap net $supplies {string cat $net #branch}]]
+set groups "groups [join [dict keys $deck::core_supplies]]\n"
+dict for {group net} $deck::core_supplies {
+    append groups "group $group i($net) v($net)\n"
+}
+
 set parts 8
 set per_part [expr {[llength $keys] / $parts}]
 for {set part 0} {$part < $parts} {incr part} {
@@ -32,12 +40,14 @@ for {set part 0} {$part < $parts} {incr part} {
     set last [dict get [lindex $timed end] end]
 
     set name search$part
-    set lines [deck::head "hawcam core, energy of random keys against random words, part $part" $deck::core_includes]
-    lappend lines {*}[deck::core_lines $timed $words]
-    lappend lines {*}[deck::tail [deck::stop_time $timed] [concat vdd vdd#branch [deck::bus match 16] \
+    set lines [deck::head "hawcam core, energy of random keys against random words, part $part" \
+        $deck::core_includes $supplies]
+    lappend lines {*}[deck::core_lines $timed $words $supplies]
+    lappend lines {*}[deck::tail [deck::stop_time $timed] [concat $saves [deck::bus match 16] \
         $deck::start_node] $name.txt 500p $deck::start_node]
     deck::write $outdir/$name.sp $lines
-    spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $words]
+    spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $words \
+        [dict get $deck::core_supplies row]]
     spicelib::write $outdir/$name.start [deck::start_text $words]
-    spicelib::write $outdir/$name.window "current i(vdd)\nsupply v(vdd)\nwindow [deck::seconds $first] [deck::seconds $last] $per_part\n"
+    spicelib::write $outdir/$name.window "${groups}window [deck::seconds $first] [deck::seconds $last] $per_part\n"
 }

@@ -32,26 +32,28 @@ spicelib::write [file join $outdir hawcam_drivers.spice] [join $lines \n]
 
 set lines {}
 
-# core
+# core, with a supply pin for each group (rows, search-line drivers, write and word-line drivers,
+# pre-driver), which the search decks feed from sources of their own
 set coreports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
-    [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] vdd vss]
+    [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] \
+    vdd_row vdd_sl vdd_wr vdd_pre vss]
 lappend lines ".subckt hawcam_core [join $coreports]"
 
 lappend lines [spicelib::instance xpre pre_driver $port(pre_driver) [dict create \
     pre pre we we t_we t_we test_sel test_sel lat lat evl evl pch_n pch_n we_sel we_sel \
-    vdd vdd vss vss]]
+    vdd vdd_pre vss vss]]
 
 for {set i 0} {$i < 16} {incr i} {
     lappend lines [spicelib::instance xsl$i sl_driver $port(sl_driver) [dict create \
         key key$i t_key t_key$i test_sel test_sel we_sel we_sel sl sl$i slb slb$i \
-        vdd vdd vss vss]]
+        vdd vdd_sl vss vss]]
     lappend lines [spicelib::instance xwr$i wr_driver $port(wr_driver) [dict create \
         data wr_data$i t_data t_data$i test_sel test_sel we_sel we_sel evl evl \
-        bl bl$i blb blb$i vdd vdd vss vss]]
+        bl bl$i blb blb$i vdd vdd_wr vss vss]]
 }
 
 # the decoder's bus pins are named like wr_addr[3] in its netlist
-set connections [dict create test_sel test_sel we_sel we_sel evl evl vdd vdd vss vss]
+set connections [dict create test_sel test_sel we_sel we_sel evl evl vdd vdd_wr vss vss]
 for {set i 0} {$i < 4} {incr i} {
     dict set connections "wr_addr\[$i\]" wr_addr$i
     dict set connections "t_addr\[$i\]" t_addr$i
@@ -64,7 +66,7 @@ lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
 # rows straight in the core, since an array subcircuit would need 101 pins
 set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
 for {set w 0} {$w < 16} {incr w} {
-    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd vss hawcam_row"
+    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd_row vss hawcam_row"
 }
 
 # feed wires from the drivers to the array

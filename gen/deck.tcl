@@ -28,6 +28,9 @@ namespace eval deck {
     # step too small at the pre pin in one mismatch sample of 20.
     variable row_options {rshunt=1e12}
 
+    # supply pins of the core by group, in pin order
+    variable core_supplies {row vdd_row sl vdd_sl wr vdd_wr pre vdd_pre}
+
     variable row_includes {build/hawcam_row.spice build/hawcam_drivers.spice}
     variable core_includes {build/hawcam_row.spice build/hawcam_drivers.spice build/hawcam_core.spice}
 
@@ -131,21 +134,25 @@ proc deck::cycle_label {cycle} {
     return "search_[hex [dict get $cycle key]]"
 }
 
-proc deck::expect_text {timed words columns {initial {}}} {
+proc deck::expect_text {timed words columns {initial {}} {supply vdd}} {
     variable short_precharge_ns
-    set lines [list "supply v(vdd)" "columns [join $columns]"]
+    set lines [list "supply v($supply)" "columns [join $columns]"]
     foreach cycle $timed bits [expected_flags $timed $words $initial] t [sample_times $timed $short_precharge_ns] {
         lappend lines "sample [cycle_label $cycle] [seconds $t] $bits"
     }
     return "[join $lines \n]\n"
 }
 
-proc deck::head {title includes} {
+# one source for each supply net, named like its net
+proc deck::head {title includes {supplies vdd}} {
     set lines [list $title]
     foreach file $includes {
         lappend lines ".include $file"
     }
-    lappend lines "" "vdd vdd 0 {vdd}"
+    lappend lines ""
+    foreach net $supplies {
+        lappend lines "$net $net 0 {vdd}"
+    }
     return $lines
 }
 
@@ -230,9 +237,22 @@ proc deck::row_instance {} {
     return [list "" "xdut [join $nets] hawcam_row" [spicelib::wire match_load match $match_load_fF 0]]
 }
 
+# pins of the core in order, its supplies on the given nets or all on vdd
+proc deck::core_ports {{supplies {}}} {
+    variable core_supplies
+    if {![llength $supplies]} {
+        set supplies [lrepeat [dict size $core_supplies] vdd]
+    }
+    if {[llength $supplies] != [dict size $core_supplies]} {
+        error "the core has [dict size $core_supplies] supply pins, not [llength $supplies]"
+    }
+    return [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
+        [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] $supplies 0]
+}
+
 # the whole core from its pins, with the test inputs tied inactive; the cells start at 0, or
 # holding the given words
-proc deck::core_lines {timed {stored {}}} {
+proc deck::core_lines {timed {stored {}} {supplies {}}} {
     variable match_load_fF
     variable is_write
     variable key_bit
@@ -251,9 +271,7 @@ proc deck::core_lines {timed {stored {}}} {
     foreach net [concat t_we test_sel [bus t_addr 4] [bus t_key 16] [bus t_data 16]] {
         lappend lines [stim::tie $net 0]
     }
-    set ports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
-        [bus t_key 16] t_we [bus t_addr 4] [bus t_data 16] test_sel [bus match 16] vdd 0]
-    lappend lines "" "xdut [join $ports] hawcam_core"
+    lappend lines "" "xdut [join [core_ports $supplies]] hawcam_core"
     foreach net [bus match 16] {
         lappend lines [spicelib::wire ${net}_load $net $match_load_fF 0]
     }

@@ -10,6 +10,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
 set root [pwd]
 source [file join $root gen bench_model.tcl]
 source [file join $root meas model_calibration.tcl]
+source [file join $root gen launch.tcl]
 
 set random_searches 4096
 set random_seed 20261222
@@ -32,82 +33,19 @@ proc write_file {path text} {
     close $out
 }
 
-# decks side by side, one ngspice thread each in its own folder
-set running 0
-proc finished {channel part} {
-    global running status
-    if {![eof $channel]} {
-        read $channel
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($part) [expr {[catch {close $channel}] ? "failed" : "ok"}]
-    incr running -1
-}
-
-proc launch {part text} {
-    global env running status
-    set folder [file join $env(SIGNOFF_DIR) $part]
-    file mkdir $folder
-    write_file [file join $folder run.sp] $text
-    # the shell's times line gives the processor time of ngspice
-    set script "cd '$folder' && ngspice -b run.sp > run.log 2>&1; code=\$?; times > cpu.txt; exit \$code"
-    set channel [open "|sh -c {$script}" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel $part]
-    set status($part) running
-    incr running
-}
-
 # waits for the given decks and checks their logs; a failed deck ends the bench once no deck runs
-proc wait_for {parts} {
-    global env running status
-    while {[llength [lmap part $parts {expr {$status($part) eq "running" ? $part : [continue]}}]]} {
-        vwait running
+proc wait_for {names} {
+    set failures [launch::wait $names]
+    foreach name $names {
+        if {[dict exists $failures $name]} {
+            puts stderr "run_model.tcl: $name deck failed: [dict get $failures $name]"
+        }
+        puts "$name deck: [launch::processor_time $name] s of processor time"
     }
-    set failed 0
-    foreach part $parts {
-        set folder [file join $env(SIGNOFF_DIR) $part]
-        set log [file join $folder run.log]
-        set errors {}
-        if {[file exists $log]} {
-            set in [open $log]
-            foreach line [split [read $in] \n] {
-                if {[regexp -nocase {^\s*error\M} $line]} {
-                    lappend errors $line
-                }
-            }
-            close $in
-        }
-        if {$status($part) ne "ok" || [llength $errors] > 0} {
-            puts stderr "run_model.tcl: $part deck failed: [lindex $errors 0] (see $log)"
-            set failed 1
-        }
-        puts "$part deck: [processor_time $folder] s of processor time"
-    }
-    if {$failed} {
-        while {$running > 0} {
-            vwait running
-        }
+    if {[dict size $failures]} {
+        launch::stop
         exit 1
     }
-}
-
-proc processor_time {folder} {
-    set path [file join $folder cpu.txt]
-    if {![file readable $path]} {
-        return "unknown"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set total 0.0
-    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
-        if {[regexp {^(\d+)m([\d.]+)s$} $field -> minutes seconds]} {
-            set total [expr {$total + 60 * $minutes + $seconds}]
-        }
-    }
-    return [format %.1f $total]
 }
 
 # the store node read back at the start of the core deck shows that the .ic took
@@ -142,8 +80,9 @@ set netlist [need $env(SIGNOFF_NETLIST)]
 
 # The core deck runs beside the load deck, and then beside the two block decks, which take
 # their row loads from the load deck.
-launch core [model_bench::core_deck [list $header $netlist $drivers_netlist $core_netlist]]
-launch load [model_bench::load_deck [list $header $netlist]]
+launch::deck core [file join $dir core] \
+    [model_bench::core_deck [list $header $netlist $drivers_netlist $core_netlist]]
+launch::deck load [file join $dir load] [model_bench::load_deck [list $header $netlist]]
 wait_for load
 if {[catch {calibration::row_loads [file join $dir load model_load.txt] [model_bench::load_rises] \
         [model_bench::search_pairs]} loads]} {
@@ -155,8 +94,10 @@ puts [format "one row's load: lat %.2f fF, evl %.2f fF, pch_n %.2f fF, search li
     [dict get $loads lat] [dict get $loads evl] [dict get $loads pch_n] \
     [tcl::mathfunc::min {*}[lmap net [model_bench::search_nets] {dict get $loads $net}]] \
     [tcl::mathfunc::max {*}[lmap net [model_bench::search_nets] {dict get $loads $net}]]]
-launch row [model_bench::row_deck [list $header $netlist $drivers_netlist] $loads]
-launch drivers [model_bench::drivers_deck [list $header $drivers_netlist] $drivers_netlist $loads]
+launch::deck row [file join $dir row] \
+    [model_bench::row_deck [list $header $netlist $drivers_netlist] $loads]
+launch::deck drivers [file join $dir drivers] \
+    [model_bench::drivers_deck [list $header $drivers_netlist] $drivers_netlist $loads]
 wait_for {row drivers core}
 check_start_level [file join $dir core run.log] [model_bench::start_level $env(SIGNOFF_VDD)]
 

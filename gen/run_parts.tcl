@@ -17,6 +17,7 @@ if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]] || [li
 }
 lassign $argv bench parts
 set root [pwd]
+source [file join $root gen launch.tcl]
 
 proc deck_for {part} {
     global env root bench
@@ -56,50 +57,20 @@ proc start_error {log path} {
     return ""
 }
 
-set running 0
-proc finished {channel part} {
-    global running status
-    if {![eof $channel]} {
-        read $channel
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($part) [expr {[catch {close $channel}] ? "failed" : "ok"}]
-    incr running -1
-}
-
+set names {}
 for {set part 0} {$part < $parts} {incr part} {
-    set folder [file join $env(SIGNOFF_DIR) part$part]
-    file mkdir $folder
-    set out [open [file join $folder run.sp] w]
-    puts $out [deck_for $part]
-    close $out
-    set channel [open "|sh -c {cd '$folder' && ngspice -b run.sp > run.log 2>&1}" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel $part]
-    incr running
+    launch::deck part$part [file join $env(SIGNOFF_DIR) part$part] "[deck_for $part]\n"
+    lappend names part$part
 }
-while {$running > 0} {
-    vwait running
-}
+set failures [launch::wait $names]
 
 set pairs {}
 set failed 0
 for {set part 0} {$part < $parts} {incr part} {
     set folder [file join $env(SIGNOFF_DIR) part$part]
     set log [file join $folder run.log]
-    set errors {}
-    if {[file exists $log]} {
-        set in [open $log]
-        foreach line [split [read $in] \n] {
-            if {[regexp -nocase {^\s*error\M} $line]} {
-                lappend errors $line
-            }
-        }
-        close $in
-    }
-    if {$status($part) ne "ok" || [llength $errors] > 0} {
-        puts stderr "run_parts.tcl: part $part failed: [lindex $errors 0] (see $log)"
+    if {[dict exists $failures part$part]} {
+        puts stderr "run_parts.tcl: part $part failed: [dict get $failures part$part]"
         set failed 1
         continue
     }

@@ -150,10 +150,7 @@ proc selftest::deck_lines {mode timed includes core} {
         }
     }
 
-    set ports [concat [deck::bus key 16] we [deck::bus wr_addr 4] [deck::bus wr_data 16] pre \
-        [deck::bus t_key 16] t_we [deck::bus t_addr 4] [deck::bus t_data 16] test_sel \
-        [deck::bus match 16] vdd 0]
-    lappend lines "" "xdut [join $ports] $core"
+    lappend lines "" "xdut [join [deck::core_ports]] $core"
     foreach net [deck::bus match 16] {
         lappend lines [spicelib::wire ${net}_load $net $deck::match_load_fF 0]
     }

@@ -2,62 +2,151 @@
 
 source [file join [file dirname [info script]] wave.tcl]
 
-# each pair is one record with its window; energy is shared over all their searches and power
-# over all their windows
-proc record_energy {data_path window_path} {
+# A window file names one supply (current and supply lines), or supply groups: a groups line with
+# their names in order and a group line for each name with its current and supply columns. The
+# single supply is returned as one group without a name.
+proc read_window {path} {
     set current ""
     set supply ""
+    set names {}
+    set declared 0
+    set columns [dict create]
     set window ""
-    foreach entry [wave::read_spec $window_path] {
+    foreach entry [wave::read_spec $path] {
         set arguments [lassign $entry number keyword]
         switch -- $keyword {
             current - supply {
                 if {[llength $arguments] != 1} {
-                    error "$window_path: line $number: $keyword takes one column"
+                    error "$path: line $number: $keyword takes one column"
                 }
                 set $keyword [lindex $arguments 0]
             }
+            groups {
+                if {$declared} {
+                    error "$path: line $number: second groups line"
+                }
+                if {![llength $arguments]} {
+                    error "$path: line $number: groups names no group"
+                }
+                foreach name $arguments {
+                    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                        error "$path: line $number: '$name' is not a group name"
+                    }
+                    if {$name in $names} {
+                        error "$path: line $number: group $name is named twice"
+                    }
+                    lappend names $name
+                }
+                set declared 1
+            }
+            group {
+                if {[llength $arguments] != 3} {
+                    error "$path: line $number: group takes a name, a current column and a supply column"
+                }
+                lassign $arguments name current_column supply_column
+                if {[dict exists $columns $name]} {
+                    error "$path: line $number: group $name is given twice"
+                }
+                dict set columns $name [list $number $current_column $supply_column]
+            }
             window {
                 if {[llength $arguments] != 3} {
-                    error "$window_path: line $number: window takes two times and a count"
+                    error "$path: line $number: window takes two times and a count"
                 }
                 lassign $arguments t0 t1 count
                 if {![string is integer -strict $count] || $count < 1} {
-                    error "$window_path: line $number: count must be a positive integer"
+                    error "$path: line $number: count must be a positive integer"
                 }
                 set window [list [wave::number $t0] [wave::number $t1] $count]
             }
             default {
-                error "$window_path: line $number: unknown keyword '$keyword'"
+                error "$path: line $number: unknown keyword '$keyword'"
             }
         }
     }
-    foreach {name value} [list current $current supply $supply window $window] {
-        if {$value eq ""} {
-            error "$window_path: no $name line"
+    if {$window eq ""} {
+        error "$path: no window line"
+    }
+
+    if {!$declared && ![dict size $columns]} {
+        foreach {name value} [list current $current supply $supply] {
+            if {$value eq ""} {
+                error "$path: no $name line"
+            }
+        }
+        return [list [list [list "" $current $supply]] $window]
+    }
+    if {$current ne "" || $supply ne ""} {
+        error "$path: current or supply line beside supply groups"
+    }
+    if {!$declared} {
+        error "$path: group lines without a groups line"
+    }
+    dict for {name entry} $columns {
+        if {$name ni $names} {
+            error "$path: line [lindex $entry 0]: group $name is not in the groups line"
         }
     }
+    set groups {}
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "$path: no group line for $name"
+        }
+        lappend groups [list $name {*}[lrange [dict get $columns $name] 1 2]]
+    }
+    return [list $groups $window]
+}
+
+# energy of each group of one record in its window, as a list of name and energy, with the
+# window's length and count
+proc record_energy {data_path window_path} {
+    lassign [read_window $window_path] groups window
     lassign $window t0 t1 count
 
     # ngspice gives a source delivering power a negative branch current
     set table [wave::read_table $data_path]
     set times [wave::scale $table]
-    set power {}
-    foreach i [wave::column $table $current] v [wave::column $table $supply] {
-        lappend power [expr {-$i * $v}]
+    set energies {}
+    foreach group $groups {
+        lassign $group name current supply
+        set power {}
+        foreach i [wave::column $table $current] v [wave::column $table $supply] {
+            lappend power [expr {-$i * $v}]
+        }
+        lappend energies $name [wave::integral $times $power $t0 $t1]
     }
-    return [list [wave::integral $times $power $t0 $t1] [expr {$t1 - $t0}] $count]
+    return [list $energies [expr {$t1 - $t0}] $count]
 }
 
+# energy is shared over the searches of every record and power over all their windows, for each
+# group and for their sum
 wave::main "energy.tcl DATA WINDOW \[DATA WINDOW ...\]" pairs {
-    set energy 0.0
+    set totals {}
     set duration 0.0
     set searches 0
     foreach {data_path window_path} $argv {
-        lassign [record_energy $data_path $window_path] part_energy part_duration part_count
-        set energy [expr {$energy + $part_energy}]
+        lassign [record_energy $data_path $window_path] energies part_duration part_count
+        if {![llength $totals]} {
+            set first $window_path
+            foreach {name energy} $energies {
+                dict set totals $name 0.0
+            }
+        } elseif {[dict keys $energies] ne [dict keys $totals]} {
+            error "$window_path has the groups '[join [dict keys $energies]]', $first has '[join [dict keys $totals]]'"
+        }
+        foreach {name energy} $energies {
+            dict set totals $name [expr {[dict get $totals $name] + $energy}]
+        }
         set duration [expr {$duration + $part_duration}]
         incr searches $part_count
+    }
+
+    set energy 0.0
+    dict for {name group_energy} $totals {
+        if {$name ne ""} {
+            puts [format "energy_%s_pj = %.4f" $name [expr {$group_energy / $searches * 1e12}]]
+        }
+        set energy [expr {$energy + $group_energy}]
     }
     puts [format "energy_pj = %.4f" [expr {$energy / $searches * 1e12}]]
     puts [format "power_uw = %.3f" [expr {$energy / $duration * 1e6}]]

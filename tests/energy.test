@@ -66,4 +66,95 @@ test energy-10 {an odd number of arguments fails} -body {
     list $status [figure $output energy_pj]
 } -result {2 {}}
 
+# Four supply groups over 10 ns, each at its own voltage: the rows ramp to 1 mA at 1.0 V (5 pJ),
+# the search-line drivers draw 0.25 mA at 1.2 V (3 pJ), the write drivers 0.1 mA at 1.1 V
+# (1.1 pJ) and the pre-driver 0.06 mA at 1.3 V (0.78 pJ), 9.88 pJ in all. The columns are not
+# in the order of the groups.
+set grouped [table grouped.txt {time i(vdd_pre) v(vdd_pre) i(vdd_sl) v(vdd_sl) i(vdd_row) v(vdd_row) i(vdd_wr) v(vdd_wr)} {
+    {0 -6e-5 1.3 -2.5e-4 1.2 0 1.0 -1e-4 1.1}
+    {10e-9 -6e-5 1.3 -2.5e-4 1.2 -1e-3 1.0 -1e-4 1.1}
+}]
+set group_lines "groups row sl wr pre
+group row i(vdd_row) v(vdd_row)
+group sl i(vdd_sl) v(vdd_sl)
+group wr i(vdd_wr) v(vdd_wr)
+group pre i(vdd_pre) v(vdd_pre)
+"
+
+proc group_figures {output} {
+    lmap name {row sl wr pre} {figure $output energy_${name}_pj}
+}
+
+test energy-11 {each group's energy, and the total as their sum} -body {
+    lassign [measure energy.tcl $grouped [text_file groups.txt "${group_lines}window 0 10n 1\n"]] status output
+    set groups [group_figures $output]
+    list $status {*}[lmap value $groups expected {5.0 3.0 1.1 0.78} {near $value $expected 1e-3}] \
+        [near [figure $output energy_pj] 9.88 1e-3] [near [figure $output power_uw] 988.0 1e-2] \
+        [near [tcl::mathop::+ {*}$groups] [figure $output energy_pj] 3e-4]
+} -result {0 1 1 1 1 1 1 1}
+
+test energy-12 {groups add over records and share the searches of all of them} -body {
+    set one [text_file groups_one.txt "${group_lines}window 0 10n 1\n"]
+    set three [text_file groups_three.txt "${group_lines}window 0 10n 3\n"]
+    lassign [measure energy.tcl $grouped $one $grouped $three] status output
+    list $status {*}[lmap value [group_figures $output] expected {2.5 1.5 0.55 0.39} {near $value $expected 1e-3}] \
+        [near [figure $output energy_pj] 4.94 1e-3] [near [figure $output power_uw] 988.0 1e-2]
+} -result {0 1 1 1 1 1 1}
+
+test energy-13 {a missing group line fails} -body {
+    set spec [text_file no_pre.txt "[join [lrange [split $group_lines \n] 0 3] \n]\nwindow 0 10n 1\n"]
+    lassign [measure energy.tcl $grouped $spec] status output message
+    list $status [figure $output energy_pj] [string match "*no group line for pre*" $message]
+} -result {1 {} 1}
+
+test energy-14 {a group line without its supply column fails} -body {
+    set spec [text_file short_group.txt [string map {"i(vdd_wr) v(vdd_wr)" "i(vdd_wr)"} "${group_lines}window 0 10n 1\n"]]
+    lassign [measure energy.tcl $grouped $spec] status output
+    list $status [figure $output energy_pj] [figure $output energy_row_pj]
+} -result {1 {} {}}
+
+test energy-15 {a group missing from the groups line fails} -body {
+    set spec [text_file misnamed.txt [string map {"group pre" "group pe"} "${group_lines}window 0 10n 1\n"]]
+    lassign [measure energy.tcl $grouped $spec] status output
+    list $status [figure $output energy_pj]
+} -result {1 {}}
+
+test energy-16 {a group column missing from the record fails} -body {
+    set spec [text_file wrong_column.txt [string map {i(vdd_sl) i(vdd_sl2)} "${group_lines}window 0 10n 1\n"]]
+    lassign [measure energy.tcl $grouped $spec] status output
+    list $status [figure $output energy_pj]
+} -result {1 {}}
+
+test energy-17 {records with other groups fail} -body {
+    set four [text_file four.txt "${group_lines}window 0 10n 1\n"]
+    set two [text_file two.txt "groups row sl\ngroup row i(vdd_row) v(vdd_row)\ngroup sl i(vdd_sl) v(vdd_sl)\nwindow 0 10n 1\n"]
+    lassign [measure energy.tcl $grouped $four $grouped $two] status output
+    list $status [figure $output energy_pj]
+} -result {1 {}}
+
+test energy-18 {a current line beside groups fails} -body {
+    set spec [text_file mixed.txt "current i(vdd_row)\n${group_lines}window 0 10n 1\n"]
+    lassign [measure energy.tcl $grouped $spec] status output
+    list $status [figure $output energy_pj]
+} -result {1 {}}
+
+test energy-19 {the search bench's window files read, one group for each supply of the core} -body {
+    set benches [file join $scratch benches]
+    exec [info nameofexecutable] [file join $root gen bench_search.tcl] $benches
+    set window [file join $benches search0.window]
+    set rows {}
+    foreach t {0 100e-9 200e-9} {
+        lappend rows [list $t -1e-3 1.2 -2e-4 1.2 -1e-4 1.2 -5e-5 1.2]
+    }
+    set data [table search0.txt {time i(vdd_row) v(vdd_row) i(vdd_sl) v(vdd_sl) i(vdd_wr) v(vdd_wr) i(vdd_pre) v(vdd_pre)} $rows]
+    lassign [measure energy.tcl $data $window] status output
+    set channel [open $window]
+    regexp -line {^window (\S+) (\S+) (\d+)$} [read $channel] -> t0 t1 count
+    close $channel
+    set seconds [expr {($t1 - $t0) / $count * 1e12}]
+    list $status {*}[lmap value [group_figures $output] current {1e-3 2e-4 1e-4 5e-5} {
+        near $value [expr {$current * 1.2 * $seconds}] 1e-3
+    }]
+} -result {0 1 1 1 1}
+
 finish

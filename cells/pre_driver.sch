@@ -17,8 +17,8 @@ C {iopin.sym} 0 540 0 0 {name=p10 lab=vss}
 T {input buffer} 270 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -40 0 0 {name=M1
 l=0.13u
-w=9u
-ng=3
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -27,7 +27,7 @@ C {lab_pin.sym} 370 -70 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 -40 0 0 {name=l2 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 370 -10 0 1 {name=l3 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 370 -40 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {first stage of the evl path, sized with M8 and M13 for evl in 150 ps at ss} 520 -50 0 0 0.2 0.2 {}
+T {first stage of the evl path} 520 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 90 0 0 {name=M2
 l=0.13u
 w=1.5u
@@ -110,8 +110,8 @@ C {lab_pin.sym} 1970 -40 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {off before evl_down rises} 2120 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 90 0 0 {name=M8
 l=0.13u
-w=15u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -175,8 +175,8 @@ C {lab_pin.sym} 1970 610 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {min, evl_down is low anyway} 2120 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 740 0 0 {name=M13
 l=0.13u
-w=48u
-ng=24
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1970 710 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1930 740 0 0 {name=l50 sig_type=std_logic lab=evl_up}
 C {lab_pin.sym} 1970 770 0 1 {name=l51 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1970 740 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {200 fF of rows, the one strong stage} 2120 730 0 0 0.2 0.2 {}
+T {200 fF, the one strong stage} 2120 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 870 0 0 {name=M14
 l=0.13u
 w=8u

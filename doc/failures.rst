@@ -205,6 +205,13 @@ Race reopened by nl's new route
    0.3 V. With 1.5 um the highest nl over 20 samples at that crossing was 0.325 V, over the
    0.30 V row, and 3 um gave 0.273 V at the cost of 60 ps of delay.
 
+Time step too small with a wider evl stage
+   The evl stage of the pre-driver grown by half (M1 9 um, M8 15 um, M13 48 um) brought evl 18
+   ps earlier at ss and -20 C and the flag 24 ps earlier, but one of the 20 ``ml_hold`` samples
+   at ff, 1.08 V and 85 C stopped with a time step too small at the ``pre`` pin 1.03 ns into
+   the run. The evl stage keeps its sizes (6, 10 and 32 um), which ran all 20 samples at every
+   corner.
+
 Metal5 rep beside nl
    Drawn on Metal5 beside nl to share its coupling, rep put 1.85 fF onto nl, so rep's fall in
    case 6 would have pulled a matching nl down. rep keeps its own Metal3 run, over the same

@@ -75,8 +75,8 @@ C {lab_pin.sym} 920 -120 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {minimum: passes a full high from slb} 860 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -320 0 0 {name=M5
 l=0.13u
-w=2u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -85,4 +85,4 @@ C {lab_pin.sym} 1320 -350 0 1 {name=l48 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1280 -320 0 0 {name=l49 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1320 -290 0 1 {name=l50 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1320 -320 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {2 um in two fingers on one up drain: m1 falls through 4 of these and the footer 0.16 ns after evl at ss, -20 C (0.19 ns at 1 um)} 1260 -270 0 0 0.2 0.2 {}
+T {1 um: m1 falls through 4 of these and the footer in 0.22 ns at ss} 1260 -270 0 0 0.2 0.2 {}

@@ -25,16 +25,11 @@ proc cam_xnor_tile::draw {} {
     box 0 0 0 0
     getcell cam_store_tile child 0 0
 
-    # chain device, two fingers: dn, gate, up, gate, dn
-    frame::rect ndiff 3.385 0.92 4.705 1.92
-    frame::rect ndc 3.455 0.99 3.615 1.15
-    frame::rect ndc 3.965 1.16 4.125 1.85
+    # chain device, up on the left and dn on the right
+    frame::rect ndiff 3.895 0.92 4.705 1.92
+    frame::rect ndc 3.965 0.99 4.125 1.85
     frame::rect ndc 4.475 0.99 4.635 1.85
-
-    # the gates join below the diffusion, because the nmos pair's gates come down to 2.29 above it
-    frame::rect poly 3.725 0.61 3.855 2.10
-    frame::rect poly 4.235 0.61 4.365 2.29
-    frame::rect poly 3.725 0.61 4.365 0.74
+    frame::rect poly 4.235 0.74 4.365 2.29
     frame::rect poly 4.15 1.99 4.45 2.29
     frame::rect pc 4.22 2.06 4.38 2.22
 
@@ -80,16 +75,12 @@ proc cam_xnor_tile::draw {} {
     frame::rect m1 2.81 2.89 4.035 3.11
     frame::rect m1 2.90 3.69 4.035 3.91
 
-    # up to the left edge under the store, over the left dn contact
-    frame::rect m1 3.915 1.16 4.175 1.85
+    # up to the left edge under the store, dn to the right edge
+    frame::rect m1 3.915 0.99 4.175 1.85
     frame::rect m1 0 1.45 4.175 1.75
     frame::rect m2 3.40 1.41 3.78 1.79
     frame::rect via1 3.49 1.50 3.69 1.70
-
-    # dn fingers joined under the diffusion, and on to the right edge
-    frame::rect m1 3.405 0.82 3.665 1.15
-    frame::rect m1 3.405 0.82 4.685 0.98
-    frame::rect m1 4.425 0.82 4.685 1.85
+    frame::rect m1 4.425 0.99 4.685 1.85
     frame::rect m1 4.425 1.45 5.0 1.75
 
     # g to the chain gate and up to the pmos pair

@@ -188,8 +188,8 @@ C {lab_pin.sym} 1970 740 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {200 fF, the one strong stage} 2120 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 870 0 0 {name=M14
 l=0.13u
-w=8u
-ng=4
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1970 840 0 1 {name=l53 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1930 870 0 0 {name=l54 sig_type=std_logic lab=evl_down}
 C {lab_pin.sym} 1970 900 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1970 870 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {separate gate keeps its load off the rising edge} 2120 860 0 0 0.2 0.2 {}
+T {separate gate keeps its load off the rising edge, 4 um as the fall of evl only opens the precharge} 2120 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1000 0 0 {name=M15
 l=0.13u
 w=0.5u

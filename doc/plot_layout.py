@@ -21,7 +21,7 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech
 view.max_hier()
 
 # the wells and implants hide the devices, so only active, poly, contacts, metals and vias show
-shown = {1, 5, 6, 8, 10, 19, 29, 30, 49, 50}
+shown = {1, 5, 6, 8, 10, 19, 29, 30, 49, 50, 66, 67}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -5,11 +5,14 @@ source [file join [file dirname [info script]] deck.tcl]
 
 set outdir [deck::outdir]
 
-# a case 8 search through the search-line drivers, timed from the pre pin to the match pin
+# A case 8 search through the search-line drivers, timed from the pre pin to the match pin. The run
+# ends 4 ns after the timed evaluate edge, where the slowest flag is below 2 ns, because the fine
+# steps cost most of its time.
 set stored $deck::stored
 set cycles [list [deck::write_cycle 0 $stored] [deck::search_cycle [expr {$stored ^ 0xFFFF}]] \
     [deck::search_cycle $stored]]
 set timed [stim::schedule $cycles]
+set stop [expr {[dict get [lindex $timed end] fall] + 4.0}]
 
 set lines [deck::head "hawcam word row with its drivers, evaluate edge to match flag" $deck::row_includes]
 lappend lines "* precharge and evaluate controls" [stim::pin pre [stim::pre_events $timed]]
@@ -41,7 +44,7 @@ foreach {label node direction} $stages {
 lappend saves xdut.nl
 
 # fine steps, so the crossings are not interpolated across 100 ps
-lappend lines {*}[deck::tail [deck::stop_time $timed] $saves delay.txt 10p {} $deck::row_options]
+lappend lines {*}[deck::tail $stop $saves delay.txt 10p {} $deck::row_options]
 deck::write $outdir/delay.sp $lines
 
 set text "supply v(vdd)\ntrig v(pre) fall 3\ntarg v(match) rise\n"

@@ -23,8 +23,8 @@ foreach {name process vdd temp} $crossings {
 }
 set samples [dict create]
 
-# The replica race is closest at high supply, where the en3 detector fires earliest, so it is run
-# over the mismatch samples at both corners with a fast nl device.
+# The replica race is closest at high supply, where the en3 detector fires earliest, so ml_hold
+# runs there over 20 mismatch samples at both corners with a fast nl device.
 foreach {name process} {race_fast_high_hot ff race_sf_high_hot sf} {
     lappend runs $name $process 1.32 85 ml_hold
     dict set samples $name 20
@@ -37,10 +37,14 @@ foreach {name process vdd temp benches} $runs {
         continue
     }
     set out build/crossings/$name
-    set count [expr {[dict exists $samples $name] ? [dict get $samples $name] : 0}]
-    puts "crossing $name: $process, $vdd V, $temp C, $count samples: $benches"
+    # the rows' own samples, unless the crossing sets its count
+    set options {}
+    if {[dict exists $samples $name]} {
+        set options [list --samples [dict get $samples $name]]
+    }
+    puts "crossing $name: $process, $vdd V, $temp C: $benches $options"
     if {[catch {exec signoff sim signoff/hawcam.toml {*}$benches --corner $process \
-            --at vdd=$vdd --at temp=$temp --samples $count -j $cores --out $out >@ stdout 2>@ stderr}]} {
+            --at vdd=$vdd --at temp=$temp {*}$options -j $cores --out $out >@ stdout 2>@ stderr}]} {
         lappend failed $name
     }
 }

@@ -88,9 +88,11 @@ Ports
    * - ``done``
      - out
      - Test sequence finished
-   * - ``vdd``, ``vss``
+   * - ``vdd_row``, ``vdd_sl``, ``vdd_wr``, ``vdd_pre``, ``vss``
      - supply
-     - One supply for the core and the sequencer, 1.08 to 1.32 V
+     - 1.08 to 1.32 V, all four tied to one supply with the sequencer's. They feed the rows, the
+       search-line drivers, the write and word-line drivers and the pre-driver, and are apart
+       only so that each group's energy can be measured
 
 Each ``match`` output is an inverter of a 4 um PMOS and a 1.5 um NMOS, specified into 15 fF (a
 flip-flop and about 100 um of wire).
@@ -191,8 +193,8 @@ Figures
 -------
 
 Every figure of the specification is given with its limit, its value, the view it comes from
-and the run that made it. "CI b3b3b8f" is the clean-clone CI run of ``make check`` at commit
-b3b3b8f, whose two sign-off runs both ended with SIGNOFF PASS. The extracted row is Magic's extraction of the drawn row (capacitance
+and the run that made it. "CI dece9b3" is the clean-clone CI run of ``make check`` at commit
+dece9b3, whose two sign-off runs both ended with SIGNOFF PASS. The extracted row is Magic's extraction of the drawn row (capacitance
 only, fingers of each device merged). The array figures simulate 16 such rows with the
 schematic drivers, decoder and pre-driver and estimated feed wires. The schematic view is the
 xschem cell with kit junction areas. The model view is the real-number model calibrated at the
@@ -212,112 +214,122 @@ the row names.
      - 0
      - 0
      - every corner
-     - extracted row, CI b3b3b8f
+     - extracted row, CI dece9b3
    * - Delay from ``pre`` falling to ``match``, 1.08 V
      - 1.5 ns
-     - 1.462 ns
-     - ss, -20 C (1.319 ns at 85 C)
-     - extracted row with schematic drivers, CI b3b3b8f
+     - 1.381 ns
+     - ss, -20 C (1.338 ns at 85 C)
+     - extracted row with schematic drivers, CI dece9b3
    * - Same delay, stretch
      - 0.8 ns
-     - 1.462 ns, missed
+     - 1.381 ns, missed
      - ss, -20 C
-     - extracted row with schematic drivers, CI b3b3b8f
+     - extracted row with schematic drivers, CI dece9b3
+   * - Same delay at ss, -20 C over 20 mismatch samples (project's own row)
+     - 1.5 ns
+     - 1.346 to 1.402 ns (sigma 15.5 ps)
+     - sample 18
+     - extracted row with schematic drivers, CI dece9b3
    * - Lowest match line with one mismatched bit, 5 ns evaluate, 1.08 V, 85 C, 20 samples
      - 0.9 V min
-     - 1.020 V
+     - 1.023 V
      - ff, sample 14
-     - extracted row, CI b3b3b8f
+     - extracted row, CI dece9b3
+   * - Highest nl when en3 rises in case 6, same runs (project's own row)
+     - 0.30 V
+     - 0.241 V
+     - sf
+     - extracted row, CI dece9b3
    * - Same at ss and -20 C (project's own row)
      - 0.9 V min
-     - 1.035 V
-     - sample 1
-     - extracted row, CI b3b3b8f
+     - 1.037 V
+     - 
+     - extracted row, CI dece9b3
    * - Wrong flags, checkerboard and inverse written and searched, tt
      - 0
      - 0
      - tt
-     - 16 extracted rows, schematic periphery, CI b3b3b8f
+     - 16 extracted rows, schematic periphery, CI dece9b3
    * - Same at every corner
      - 0
      - 0
      - every corner
-     - 16 extracted rows, schematic periphery, CI b3b3b8f
+     - 16 extracted rows, schematic periphery, CI dece9b3
    * - Hold noise margin of the store, 1.08 V, 20 samples
      - 180 mV min
      - 387 mV
      - ff, sample 12
-     - schematic cell, CI b3b3b8f
+     - schematic cell, CI dece9b3
    * - Search energy, 64 random keys against random data
      - 3.0 pJ
-     - 2.61 pJ
+     - 2.58 pJ
      - tt
-     - 16 extracted rows, schematic periphery, CI b3b3b8f
+     - 16 extracted rows, schematic periphery, CI dece9b3
    * - Same, stretch
      - 1.5 pJ
-     - 2.61 pJ, missed
+     - 2.58 pJ, missed
      - tt
-     - 16 extracted rows, schematic periphery, CI b3b3b8f
+     - 16 extracted rows, schematic periphery, CI dece9b3
    * - Total power with leakage at 50 M searches/s
      - 300 uW
-     - 130.5 uW
+     - 129.1 uW
      - tt
-     - 16 extracted rows, schematic periphery, CI b3b3b8f
+     - 16 extracted rows, schematic periphery, CI dece9b3
    * - Search energy, 4096 random keys against random words
      - 
-     - 2.65 pJ
+     - 2.59 pJ
      - tt
-     - model, CI b3b3b8f
+     - model, CI dece9b3
    * - Total power at 50 M searches/s, 4096 random keys
      - 
-     - 132.6 uW
+     - 129.4 uW
      - tt
-     - model, CI b3b3b8f
+     - model, CI dece9b3
    * - Model search delay against the transistors
      - 15 %
-     - 5.72 %
-     - fs
-     - model against 16 extracted rows, CI b3b3b8f
+     - 6.69 %
+     - tt
+     - model against 16 extracted rows, CI dece9b3
    * - Failed checks of the test-mode testbench
      - 0
      - 0
      - 
-     - sequencer RTL around the model, CI b3b3b8f
+     - sequencer RTL around the model, CI dece9b3
    * - Unknown test-mode outputs after reset
      - 0
      - 0
      - 
-     - sequencer RTL, CI b3b3b8f
+     - sequencer RTL, CI dece9b3
    * - Routing and DRC violations of the sequencer
      - 0
      - 0
      - 
-     - routed sequencer, CI b3b3b8f
+     - routed sequencer, CI dece9b3
    * - Worst setup or hold slack, slow corner, 5 % derate
      - 0 ns min
      - 0.281 ns
      - hold
-     - routed sequencer, CI b3b3b8f
+     - routed sequencer, CI dece9b3
    * - Same, fast corner
      - 0 ns min
      - 0.119 ns
      - hold
-     - routed sequencer, CI b3b3b8f
+     - routed sequencer, CI dece9b3
    * - Wrong flags of the self-test on transistors (project's own)
      - 0
      - 0
      - every corner
-     - sequencer with 16 extracted rows, CI b3b3b8f
+     - sequencer with 16 extracted rows, CI dece9b3
    * - Word latched with one cell tied low (project's own)
      - word 6
      - word 6
      - tt
-     - sequencer with 16 extracted rows, CI b3b3b8f
+     - sequencer with 16 extracted rows, CI dece9b3
    * - DRC errors and LVS of the drawn row
      - 0, match
      - 0, match
      - 
-     - drawn row, CI b3b3b8f
+     - drawn row, CI dece9b3
 
 Supply and temperature
 ----------------------
@@ -382,7 +394,7 @@ single-bit mismatch against each stored value, in each segment, over the two pha
 On the transistor core, with the sequencer in co-simulation, the whole sequence passed at tt
 (``make selftest`` at commit b3b3b8f). Its 16 writes and first two searches gave every flag
 right at all five corners, and a cell tied to ground in word 6 was reported as word 6 at tt
-(CI b3b3b8f).
+(CI dece9b3).
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +408,46 @@ right at all five corners, and a cell tied to ground in word 6 was reported as w
      - ``fail_addr`` holds the lowest failing word of the first failing search
    * - ``done`` low
      - the sequence is still running, or ``test_en`` is low
+
+Timing over mismatch
+--------------------
+
+The delay bench times a case 8 search of the extracted row with its drivers from the falling
+edge of ``pre``, at the 50 % crossing of each stage's node. At ss, 1.08 V and -20 C over 20
+mismatch samples (CI dece9b3):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - Nominal
+     - Samples
+     - Sigma
+   * - ``evl`` rises (pre-driver)
+     - 0.167 ns
+     - 0.165 to 0.170 ns
+     - 1.4 ps
+   * - ``m1`` falls (segment 1)
+     - 0.361 ns
+     - 0.356 to 0.370 ns
+     - 3.8 ps
+   * - ``en3`` rises (segment 2, replica, detector)
+     - 0.986 ns
+     - 0.958 to 1.009 ns
+     - 14.7 ps
+   * - ``ml`` falls (match line)
+     - 1.169 ns
+     - 1.134 to 1.193 ns
+     - 16.2 ps
+   * - ``match`` rises (sense, latch, output)
+     - 1.381 ns
+     - 1.346 to 1.402 ns
+     - 15.5 ps
+
+The replica race is held by the ``en3`` detector: in a word that mismatches in segment 2, ``nl``
+is at most 0.241 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C,
+against a threshold of the ``nl`` device of at least 0.35 V.
 
 Area
 ----
@@ -428,20 +480,20 @@ Plots
 .. figure:: delay_corners.png
 
    Delay from the ``pre`` pin to the match pin of a case 8 search at 1.08 V, extracted row with
-   its drivers, over the corners and temperature (``make delay-sweep`` at commit b3b3b8f).
+   its drivers, over the corners and temperature (``make delay-sweep`` at commit 68021bc).
 
 .. figure:: match_line.png
 
    Match line, NOR line, ``en3`` and flag of the extracted row at tt in a case 6 search (segment 2
-   mismatched, the match line holds) and a case 8 search (CI run at commit b3b3b8f, ``word_cases`` at tt).
+   mismatched, the match line holds) and a case 8 search (CI run at commit dece9b3, ``word_cases`` at tt).
 
 .. figure:: butterfly.png
 
-   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit b3b3b8f, ``snm``).
+   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit dece9b3, ``snm``).
 
 .. figure:: model_energy.png
 
-   Energy of each of 4096 random-key searches on the model at tt (CI run at commit b3b3b8f, ``model``).
+   Energy of each of 4096 random-key searches on the model at tt (CI run at commit dece9b3, ``model``).
 
 .. figure:: hawcam_row.png
 

@@ -142,9 +142,11 @@ nodes saved at tt, ss and sf.
      - ``ml_hold`` prints the highest level of ``nl`` when ``en3`` crosses half supply
        (``nl_at_en3_v``) at every corner and sample. ``rep`` runs on Metal3 over the same length
        as ``nl``, on a track of its own, and the replica stack is three devices drawn as the
-       ``cam_xor`` stack is drawn. See the note below the table.
-     - ``ml_hold`` on the extracted row, five corners and 20 samples at 1.08 V and 85 C, and the
-       ``race_fast_high_hot`` crossing (ff, 1.32 V, 85 C)
+       ``cam_xor`` stack is drawn. Closed by the en3 detector of R18, whose rep NMOS is 3 um
+       wide, so en3 waits until rep is near 0.3 V. See the note below the table.
+     - the row ``race`` (``nl_at_en3_v`` at most 0.30 V in the same ``ml_hold`` runs, five
+       corners and 20 samples at 1.08 V and 85 C), and the ``race_fast_high_hot`` and
+       ``race_sf_high_hot`` crossings (ff and sf, 1.32 V, 85 C, 20 samples)
      - yes
    * - R14
      - minor
@@ -155,18 +157,84 @@ nodes saved at tt, ss and sf.
      - CI time in the README
      - yes
 
-The replica margin of R13 is not closed at every supply. On the extracted row the replica reaches
-half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls, in case 6 at each locked
-corner's own supply and temperature (a ``word_cases`` deck with the segment nodes saved, run by
-``signoff sim`` on the row of commit 653e16f and not kept). At 1.08 V and 85 C the highest ``nl``
-when ``en3`` rises is 0.318 V at ff over 20 samples (CI run at commit cef612d), and 0.312 V with
-the pre-driver at its measured load (CI run at commit b3b3b8f), below that device's
-threshold of 0.35 V there (a constant-current threshold, 100 nA times W/L at 50 mV drain voltage,
-from a DC sweep of the device alone, run once in ngspice outside the benches and not kept). At the
-ff corner's own 1.32 V, ``en3`` fires earlier in ``rep``'s fall, because its detector is skewed to
-trip high, and ``nl`` is at up to 0.408 V over 20 samples, while the match line holds 1.245 V (the
-``race_fast_high_hot`` crossing of ``make crossings`` at commit b3b3b8f; 0.415 V and 1.240 V at
-cef612d). A replica of two such devices left ``nl`` at 0.40 V at ff and 1.08
-V. A slower replica than three devices was not tried, because three devices already cost 120 ps of
-the delay row's 210 ps of margin, and with the pre-driver at its measured load the delay row has
-38 ps left (1.462 ns at ss and -20 C).
+The replica margin of R13 was closed by the en3 detector of R18. On the extracted row the replica
+reaches half supply 1.86 to 1.97 times later than ``nl`` after ``vg`` falls, in case 6 at each
+locked corner's own supply and temperature (a ``word_cases`` deck with the segment nodes saved,
+run by ``signoff sim`` on the row of commit 653e16f and not kept). With the detector skewed to
+trip high, ``en3`` fired early in ``rep``'s fall, and at ff, 1.32 V and 85 C ``nl`` was at up to
+0.408 V when ``en3`` rose, above the 0.35 V threshold of the ``nl`` device there (a
+constant-current threshold, 100 nA times W/L at 50 mV drain voltage, from a DC sweep of the
+device alone, run once in ngspice outside the benches and not kept). The detector's rep NMOS is
+now 3 um wide and trips low, so ``en3`` waits until ``rep`` is near 0.3 V. The highest ``nl``
+when ``en3`` rises is at most 0.241 V (sf) at 1.08 V and 85 C over the five corners and 20 samples
+(the row ``race`` in the clean-clone CI run at commit dece9b3), 0.255 V at ff, 1.32 V and 85 C and 0.286 V at sf, 1.32 V and 85 C over 20 samples each
+(``make crossings`` at commit 68021bc).
+
+A third review read the drawn row against its schematic, with the stage times of the delay
+bench, and the plan beyond the specification. Its findings were fixed in the design. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Test exists
+   * - R15
+     - serious
+     - The delay at ss, 1.08 V and -20 C held only without mismatch. Over 20 samples it was 1.398
+       to 1.533 ns, against 1.084 ns for the schematic row. In a matching word ``nl`` fell from
+       1.08 to 0.71 V before the flag rose, because its Metal3 route coupled 5.1 fF to ``vg``
+       and 1.9 fF to ``t0``, which fall in every search that passes segment 1. The ``nl``
+       device under ``ml`` then had little overdrive when ``en3`` rose.
+     - ``nl`` runs on Metal5 through one via stack a pad, with 1.6 fF left to ``vg``. The sense
+       NMOS is 0.3/0.26 um, so its trip has half the spread of a minimum device. The delay
+       bench prints the stage times and the lowest ``nl`` before the flag rises. Schematic
+       and drawn timing are compared in the failure notes.
+     - the row ``delay_slow_mismatch`` (20 samples at ss, 1.08 V, -20 C, every one at most
+       1.5 ns), the aims ``delay_slow_aim``, ``delay_slow_mismatch_aim`` and ``nl_matched_aim``
+     - yes
+   * - R16
+     - minor
+     - Search energy at tt was 2.61 pJ with no split by block, so the control load could not be
+       told from the rows and the search lines.
+     - The search decks feed the rows, the search-line drivers, the write and word-line drivers
+       and the pre-driver from supplies of their own, and the bench prints each group's energy
+       with the total. The evl pull-down of the pre-driver is 4 um instead of 8 um.
+     - ``search`` (``energy_row_pj``, ``energy_sl_pj``, ``energy_wr_pj``, ``energy_pre_pj``
+       and ``energy_pj``), the aim ``search_energy_aim`` (2.0 pJ), and ``tests/energy.test``
+     - yes
+   * - R17
+     - minor
+     - Only the row is drawn. The drivers, the decoder, the pre-driver and the trunks between them
+       are schematic with estimated wires, and there is no outline or abstract of the macro.
+     - Open. The core is drawn, extracted and abstracted as a hard macro in the next piece of
+       work.
+     - none yet
+     - no
+   * - R18
+     - serious
+     - Moving ``nl`` away from ``vg`` alone takes away the push that ``vg`` gives ``nl`` in case 6,
+       so the race of R13 reopens at 1.32 V (0.406 V at ff, 1.32 V, 85 C with ``nl`` on Metal5
+       and the old detector).
+     - ``en3`` re-timed before any stage time was set. The detector's rep NMOS grew from
+       0.15 to 3 um (1.5 um still gave 0.325 V). ``rep`` keeps its own Metal3 run over the same
+       length as ``nl``, with 16.7 fF of wiring against 17.8 fF on ``nl``. A keeper on both ``nl``
+       and ``rep`` was tried and dropped (see the failure notes).
+     - the row ``race`` in the ``ml_hold`` runs, and the ``race_fast_high_hot`` and
+       ``race_sf_high_hot`` crossings over 20 samples
+     - yes
+   * - R19
+     - serious
+     - The first stage budget cut ``en2`` to ``en3`` while the race needed ``en3`` later, and took
+       the ``ml`` stage from a wider ``nl`` device or an ``en3`` device next to ``ml``, both of
+       which break case 6.
+     - ``nl`` device kept at the top of the stack at 2 um. ``en3`` later by 60 ps for the race.
+       The sense NMOS sized for mismatch. A wider ``en3`` device gave no gain on the extracted
+       row and was not kept.
+     - ``delay`` stage times over 20 samples, ``ml_hold`` at five corners
+     - yes

@@ -203,14 +203,28 @@ Race reopened by nl's new route
    and 85 C nl stood at 0.406 V when en3 rose, against 0.387 V before. The en3 detector now
    trips low. Its rep NMOS (Mn_nor1) grew from 0.15 to 3 um, so en3 waits until rep is near
    0.3 V. With 1.5 um the highest nl over 20 samples at that crossing was 0.325 V, over the
-   0.30 V row, and 3 um gave 0.273 V at the cost of 60 ps of delay.
+   0.30 V row. 3 um gives 0.255 V there and costs 60 ps of delay.
 
 Time step too small with a wider evl stage
    The evl stage of the pre-driver grown by half (M1 9 um, M8 15 um, M13 48 um) brought evl 18
    ps earlier at ss and -20 C and the flag 24 ps earlier, but one of the 20 ``ml_hold`` samples
    at ff, 1.08 V and 85 C stopped with a time step too small at the ``pre`` pin 1.03 ns into
    the run. The evl stage keeps its sizes (6, 10 and 32 um), which ran all 20 samples at every
-   corner.
+   corner in the CI run at commit dece9b3.
+
+Keeper on nl and rep
+   A feedback keeper on nl, and the same on rep so that the replica keeps its ratio, held a
+   matching nl at 0.97 V with a 0.15/0.13 um keeper, but rep's fall slowed with nl's and en3
+   came 120 ps later, so the delay grew to 1.431 ns. With a 0.15/0.5 um keeper nl held 0.93 V
+   and the delay was 1.366 ns against 1.358 ns without. Neither was kept. Both runs edited the
+   extracted netlist with the evl stage grown by half (see above).
+
+Chain devices at 2 um
+   The chain device of cam_xnor drawn at 2 um in two fingers brought the delay from 1.358 to
+   1.245 ns (evl stage grown by half), but the search energy at tt rose from 2.61 to 2.73 pJ,
+   0.08 pJ in the rows, where the chain nodes of segments 1 and 3 charge in most searches,
+   and 0.04 pJ in the search lines, which drive the chain gates through the transmission
+   gates. The energy row of the project may not grow, so the chain devices stay at 1 um.
 
 Metal5 rep beside nl
    Drawn on Metal5 beside nl to share its coupling, rep put 1.85 fF onto nl, so rep's fall in

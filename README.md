@@ -46,7 +46,7 @@ integration.
 | t_key[15:0], t_we, t_addr[3:0], t_data[15:0] | in | test-mode inputs, used while test_sel is high |
 | test_sel | in | selects the test-mode inputs |
 | match[15:0] | out | match flags, valid from the evaluate delay until the next evaluate edge |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd_row, vdd_sl, vdd_wr, vdd_pre, vss | supply | 1.08 to 1.32 V, all four tied to one supply. They feed the 16 rows, the search-line drivers, the write and word-line drivers and the pre-driver, so that the energy of each can be measured apart |
 
 hawcam is hawcam_core with hawcam_test, whose own ports are these. Its test-mode outputs drive
 the core's t_key, t_we, t_addr, t_data and test_sel, and the core's match flags come back to it.
@@ -76,7 +76,7 @@ The row is 141.8 um long and 7.2 um high (1021 um2). Its tiles are placed edge t
 right, and share the Metal1 rails (vss at the bottom, vdd at the top over the n-well ties), the
 n-well from 3.9 um up, and a band at 1.45 to 1.75 um where the chain pads of the NAND segments
 meet across tile edges. The tiles use Metal2 and below. The row draws Metal3 tracks along its
-length and joins each tile to them through Metal2 landing pads.
+length and joins each tile to them through Metal2 landing pads. nl alone runs on Metal5.
 
 | tile | width (um) | contents |
 |---|---|---|
@@ -86,18 +86,22 @@ length and joins each tile to them through Metal2 landing pads.
 | replica | 10.5 | replica stack and its dummies, between bits 8 and 9 |
 | ml_sense | 19.1 | segment 3 stack, keeper, sense, flag latch, output buffer, en3 detector |
 
-| Metal3 track (um) | net |
-|---|---|
-| 1.0 | vg across segment 2, and t1 from bit 14 to the sense tile |
-| 1.6 | m1 from bit 0 to the controller, and t0 from bit 14 to the sense tile |
-| 2.2 | nl from the controller to the sense tile |
-| 3.4 | wl over the 16 bits |
-| 5.8 | rep, over the same span as nl, reached from its pads at 2.8 by Metal4 stubs |
+| track (um) | layer | net |
+|---|---|---|
+| 1.0 | Metal3 | vg across segment 2, and t1 from bit 14 to the sense tile |
+| 1.6 | Metal3 | m1 from bit 0 to the controller, and t0 from bit 14 to the sense tile |
+| 2.2 | Metal5 | nl from the controller to the sense tile, one via stack a pad |
+| 3.4 | Metal3 | wl over the 16 bits |
+| 5.8 | Metal3 | rep, over the same span as nl, reached from its pads at 2.8 by Metal4 stubs |
 
 The replica stack is three devices of the cam_xor stack's size (1 um in two 0.5 um fingers),
 drawn in the same orientation and diffusion arrangement as a cam_xor stack, and its dummies use
 the same fingers. rep runs on Metal3 over exactly the span of nl on a track of its own, because
-side by side the two coupled 16 fF. The two inverters of every store are mirror images. The
+side by side the two coupled 16 fF. nl runs on Metal5, clear of the vg and t0 tracks, which fall
+in every search that passes segment 1. On Metal3 between them it coupled 5.1 fF to vg and 1.9 fF
+to t0, and a matching word's nl fell to 0.71 V before its flag rose at ss and -20 C. On Metal5 nl
+keeps 1.6 fF to vg of its 17.8 fF of wiring, and rep 0.3 fF of its 16.7 fF (the extracted row's
+coupling capacitors). The two inverters of every store are mirror images. The
 control ports evl and pch_n are Metal2 trunks in the controller tile and Metal4 trunks that the
 row draws over the sense tile, which the core joins once below the array. Every port is labelled on metal in the top
 cell, and nl, rep, en3 and ml carry labels for the benches' probes.
@@ -105,7 +109,7 @@ cell, and nl, rep, en3 and ml carry labels for the benches' probes.
 Magic draws the tiles and the row from one script each under layout/, run in batch by `make
 layout`. The kit's KLayout deck (through `signoff run signoff/hawcam_row.toml`) finds no DRC
 error, and netgen matches the layout against the row netlist, which has no wire loads of its
-own. The extracted row holds 254.3 fF of wiring capacitance (signoff's `hawcam_row.wiring_fF`,
+own. The extracted row holds 252.2 fF of wiring capacitance (signoff's `hawcam_row.wiring_fF`,
 from the CI run named below). doc/hawcam_row.png shows the whole row and
 doc/hawcam_row_detail.png bits 3 to 5 with the controller, both made by `make plots` from the
 built GDS.
@@ -141,23 +145,23 @@ the transistors:
 
 The model books no energy for a flag that falls (0.018 pJ a flag at tt), and it gives a case 8
 flag that was already high the same rise delay as one that was low (0.7628 against 0.7639 ns at
-tt). Both were measured in the calibration and left out.
+tt). Both were measured in the calibration at commit b3b3b8f and left out.
 
-The figures below come from the clean-clone CI run at commit b3b3b8f. The rise and fall delays
+The figures below come from the clean-clone CI run at commit dece9b3. The rise and fall delays
 are the calibrated ones, from the `pre` pin to the match pin with 15 fF, at each corner's own
-supply and temperature. The transistor search energy at tt is 2.61 pJ (`search`, 64 keys).
+supply and temperature. The transistor search energy at tt is 2.58 pJ (`search`, 64 keys).
 
 | corner | one row's load on lat, evl, pch_n (fF) | flag rise (ns) | flag fall (ns) | delay error | model energy per search | model power at 50 M searches/s |
 |---|---|---|---|---|---|---|
-| tt | 6.65, 11.21, 9.51 | 0.764 | 0.495 | 4.99 % | 2.65 pJ | 132.6 uW |
-| ss | 6.05, 10.57, 9.14 | 1.324 | 0.819 | 3.27 % | 2.39 pJ | 119.4 uW |
-| ff | 6.79, 11.81, 9.71 | 0.530 | 0.327 | 4.43 % | 3.30 pJ | 165.0 uW |
-| sf | 6.64, 10.77, 9.49 | 1.061 | 0.606 | 3.56 % | 2.19 pJ | 109.6 uW |
-| fs | 7.13, 11.58, 9.47 | 0.634 | 0.441 | 5.72 % | 3.31 pJ | 165.3 uW |
+| tt | 6.62, 11.21, 9.52 | 0.780 | 0.495 | 6.69 % | 2.59 pJ | 129.4 uW |
+| ss | 6.06, 10.56, 9.14 | 1.315 | 0.825 | 4.13 % | 2.47 pJ | 123.4 uW |
+| ff | 6.82, 11.82, 9.72 | 0.577 | 0.328 | 4.11 % | 3.23 pJ | 161.6 uW |
+| sf | 6.70, 10.77, 9.48 | 1.036 | 0.604 | 4.09 % | 2.20 pJ | 109.9 uW |
+| fs | 7.14, 11.59, 9.48 | 0.679 | 0.441 | 5.62 % | 3.28 pJ | 163.9 uW |
 
 The worst error is always a rise, because the rise delay of a row depends a little on the state
-its match line was left in by the previous search (0.754 to 0.780 ns at tt), and the model uses
-their mean.
+its match line was left in by the previous search (0.754 to 0.780 ns at tt at commit b3b3b8f),
+and the model uses their mean.
 
 ## Test sequencer
 
@@ -236,7 +240,7 @@ every own value and every flipped bit, and passes on a clean core.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit b3b3b8f, with
+Every figure below comes from the clean-clone CI run of `make check` at commit dece9b3, with
 `signoff run signoff/hawcam.toml` and `signoff run signoff/hawcam_row.toml`, both with the verdict
 SIGNOFF PASS. The rows that the specification sets on the extracted row simulate the drawn row,
 extracted by Magic with capacitance only and with each device's fingers merged into one. The
@@ -247,18 +251,24 @@ temperatures and mismatch samples of each row is given.
 |---|---|---|---|---|
 | wrong flags over the eight segment cases (row, 5 corners) | at most 0 | 0 | every corner | extracted row |
 | same, the row's own configuration (tt, ss, ff) | at most 0 | 0 | every corner | extracted row |
-| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.462 ns | ss, -20 C (1.319 ns at 85 C) | extracted row with schematic drivers |
-| same delay, stretch | at most 0.8 ns | 1.462 ns, missed | ss, -20 C | extracted row with schematic drivers |
-| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.020 V | ff, sample 14 | extracted row |
-| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.035 V | sample 1 | extracted row |
+| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.381 ns | ss, -20 C (1.338 ns at 85 C) | extracted row with schematic drivers |
+| same delay, stretch | at most 0.8 ns | 1.381 ns, missed | ss, -20 C | extracted row with schematic drivers |
+| same delay at ss, 1.08 V, -20 C in every one of 20 mismatch samples (project's own, `delay_slow_mismatch`) | at most 1.5 ns | 1.402 ns | sample 18 | extracted row with schematic drivers |
+| same, worst sample (project's aim) | at most 1.4 ns | 1.402 ns, missed | sample 18 | extracted row with schematic drivers |
+| same, without mismatch (project's aim) | at most 1.3 ns | 1.381 ns, missed | ss, -20 C | extracted row with schematic drivers |
+| lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.840 V, missed | ss, -20 C | extracted row with schematic drivers |
+| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.023 V | ff, sample 14 | extracted row |
+| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.241 V | sf | extracted row |
+| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.037 V | | extracted row |
 | wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, schematic drivers |
 | same, every corner | at most 0 | 0 | every corner | 16 extracted rows, schematic drivers |
 | hold noise margin at 1.08 V (5 corners, 20 samples) | at least 180 mV | 387 mV | ff, sample 12 | schematic cell |
-| search energy, 64 random keys against random data | at most 3 pJ | 2.61 pJ | tt | 16 extracted rows, schematic drivers |
-| same, stretch | at most 1.5 pJ | 2.61 pJ, missed | tt | 16 extracted rows, schematic drivers |
-| total power with leakage at 50 M searches/s | at most 300 uW | 130.5 uW | tt | 16 extracted rows, schematic drivers |
+| search energy, 64 random keys against random data | at most 3 pJ | 2.581 pJ | tt | 16 extracted rows, schematic drivers |
+| same, project's aim | at most 2.0 pJ | 2.581 pJ, missed | tt | 16 extracted rows, schematic drivers |
+| same, stretch | at most 1.5 pJ | 2.581 pJ, missed | tt | 16 extracted rows, schematic drivers |
+| total power with leakage at 50 M searches/s | at most 300 uW | 129.1 uW | tt | 16 extracted rows, schematic drivers |
 | drawn row DRC errors and LVS | 0 and a match | 0 and a match | | drawn row |
-| model search delay against the transistors (5 corners) | at most 15 % | 5.72 % | fs | model against 16 extracted rows |
+| model search delay against the transistors (5 corners) | at most 15 % | 6.69 % | tt | model against 16 extracted rows |
 | failed checks of the test-mode bench | 0 | 0 | | sequencer RTL around the model |
 | unknown test-mode outputs after reset | 0 | 0 | | sequencer RTL |
 | routing and DRC violations of the sequencer | 0 | 0 | | routed sequencer |
@@ -267,14 +277,54 @@ temperatures and mismatch samples of each row is given.
 | wrong flags of the self-test on transistors (project's own, 5 corners) | 0 | 0 | every corner | sequencer with 16 extracted rows |
 | word latched by the self-test with a broken cell (project's own, tt) | word 6 | word 6 | tt | sequencer with 16 extracted rows |
 
-The stretch rows gate nothing. signoff/pending holds no row and no part of the design.
+The stretch rows and the project's aims gate nothing. signoff/pending holds no row and no part
+of the design.
 
 `ml_hold` also prints the highest level of nl at the moment en3 crosses half supply in every
 case 6 search, where nl must already have turned the match-line stack's nl device off. Over the
-20 samples of the same run it is 0.280 V at tt, 0.256 V at ss, 0.312 V at ff, 0.318 V at sf and
-0.248 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
+20 samples of the same run it is 0.209 V at tt, 0.188 V at ss, 0.222 V at ff, 0.241 V at sf and
+0.179 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
 drain voltage, from a DC sweep of the device alone at 85 C, run once in ngspice outside the
-benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The margin is smallest at ff, and at ff's own 1.32 V it is gone (see Crossings).
+benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row `race` holds it to 0.30 V,
+50 mV under the lowest of them, and reads it from the same runs.
+
+### Margin over mismatch
+
+The delay bench prints the time of each stage from the falling edge of `pre`, at the 50 % crossing
+of each node, and the lowest nl of the matching word before its flag rises. At ss, 1.08 V and
+-20 C, in the same CI run:
+
+| stage | node and edge | nominal (ns) | 20 samples (ns) | sigma (ps) |
+|---|---|---|---|---|
+| pre-driver | evl rises | 0.167 | 0.165 to 0.170 | 1.4 |
+| segment 1 | m1 falls | 0.361 | 0.356 to 0.370 | 3.8 |
+| segment 2, replica and en3 detector | en3 rises | 0.986 | 0.958 to 1.009 | 14.7 |
+| match line | ml falls | 1.169 | 1.134 to 1.193 | 16.2 |
+| sense, flag latch and output | match rises | 1.381 | 1.346 to 1.402 | 15.5 |
+| lowest nl before the flag | | 0.840 V | 0.838 to 0.876 V | 12 mV |
+
+Before nl left Metal3 the same bench gave 1.462 ns nominal and 1.398 to 1.533 ns over the 20
+samples (sigma 35 ps), with nl down to 0.71 V (`signoff sim` on the row of commit e2ac891, not
+kept). Most of the spread is now in the replica and the en3 detector, which wait for rep to
+fall near 0.3 V. nl still falls by 0.24 V in a matching word. The rest of its coupling to vg and
+to the segment 2 stack nodes lies inside the cam_xor tiles. The aims of 1.30 ns nominal and
+1.40 ns in the worst sample are missed by 81 and 2 ps. A chain device of 2 um in cam_xnor
+brought the nominal delay to 1.245 ns but raised the search energy to 2.73 pJ, and was not kept
+(see doc/failures.rst).
+
+The search bench feeds four groups of the core from supplies of their own and prints each
+group's energy per search, in the same CI run at tt:
+
+| group | energy (pJ) |
+|---|---|
+| 16 word rows | 0.812 |
+| search-line drivers | 0.696 |
+| write drivers, decoder and word-line drivers | 0.002 |
+| pre-driver with the lat, evl and pch_n loads of every row | 1.072 |
+| total | 2.581 |
+
+The pre-driver's group holds the control nets, which switch in every row at every search, and is
+the largest. Its evl pull-down was halved to 4 um, which took 0.03 pJ off the total.
 
 The search bench starts its eight decks with the 16 words already in the cells and does not
 count the first search of each deck, which starts from rest. The writes are shown by `pattern`,
@@ -283,30 +333,30 @@ which writes the checkerboard and its inverse into the extracted array at every 
 ## Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of the
-specification's supply and temperature ranges that the locked corners do not take. The core has
-no resistor or capacitor of its own, only estimated wire loads, so there is no crossing of
-passives against transistors. The figures below come from `make crossings` at commit b3b3b8f, on
-the extracted row with the pre-driver at its measured load. The two core crossings were run again
-once `selftest` had been added to them (`tclsh gen/crossings.tcl 7 core_fast_hot_low
-core_sf_high_cold`), so their pattern figures come from that second run.
+specification's supply and temperature ranges that the locked corners do not take, with each
+row's own mismatch samples. The core has no resistor or capacitor of its own, only estimated
+wire loads, so there is no crossing of passives against transistors. The figures below come from
+`make crossings` at commit 68021bc, on the extracted row with the pre-driver at its measured
+load. The replica race is run there over 20 samples at ff and at sf, 1.32 V and 85 C, where the
+en3 detector fires earliest.
 
-| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises | delay | pattern wrong flags | self-test wrong flags |
+| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises (20 samples) | delay (nominal, 20 samples) | pattern wrong flags | self-test wrong flags |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.035 V | 0.215 V | 1.462 ns | | |
-| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.020 V | 0.312 V | 0.803 ns | 0 | 0 |
-| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.249 V | 0.407 V | 0.652 ns | | |
-| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.029 V | 0.216 V | 1.061 ns | | |
-| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.245 V | 0.408 V | | | |
+| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.037 V | 0.161 V | 1.381 ns, 1.346 to 1.402 ns | | |
+| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.023 V | 0.222 V | 0.865 ns, 0.847 to 0.880 ns | 0 | 0 |
+| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.251 V | 0.286 V | 0.704 ns, 0.691 to 0.714 ns | | |
+| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.030 V | 0.158 V | 1.065 ns, 1.046 to 1.085 ns | | |
+| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.249 V | 0.255 V | | | |
 | sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 |
 
-Every row held at every crossing. At commit cef612d, before the row benches took the pre-driver's
-measured load, the slow and cold `ml_hold` stopped in one of its 20 samples with a time step too
-small at the `pre` pin. The row benches now shunt every node with 1 Tohm, all 20 samples run, and
-the case stands as the row `ml_hold_cold` of signoff/hawcam.toml. The replica race is closest at
-ff and 1.32 V, where nl is still at up to 0.408 V when en3 rises, above the 0.35 V threshold of
-the nl device at 85 C, and the match line still holds 1.245 V there (see Design review, R13).
-The five row crossings took 9.5 minutes of wall time and the two core crossings 14.5 minutes, on
-8 cores beside `make selftest`. Their processor time was not measured.
+Every row held at every crossing. nl stays at least 95 mV under the nl device's threshold at ff,
+1.32 V and 85 C (0.35 V), and 150 mV under it at sf there (0.44 V). Before the en3 detector was
+made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings` at commit
+b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its 20 samples
+with a time step too small at the `pre` pin (commit cef612d). The row benches shunt every node
+with 1 Tohm since, and the case stands as the row `ml_hold_cold` of signoff/hawcam.toml. The whole
+of `make crossings` took 38 minutes of wall time on 8 cores, beside `make delay-sweep`. Its processor
+time was not measured.
 
 ## Tools
 
@@ -353,7 +403,7 @@ make check           # netlists, layout and benches, signoff run on each configu
 | model/ | the real-number model of the core and its testbench |
 | tb/ | the sequencer's testbench and its co-simulation wrapper |
 | flow/ | the OpenROAD flow's design configuration, constraints and hooks |
-| gen/ | Tcl generators of the row, array, drivers, core and bench decks, and the command benches |
+| gen/ | Tcl generators of the row, array, drivers, core and bench decks, and the command benches, which start their decks side by side through gen/launch.tcl (`HAWCAM_DECKS=N` caps the decks that run at once on a shared machine) |
 | meas/ | measurement scripts (flags, delay, lowest match line, noise margin, energy, model calibration and error, flow figures) |
 | signoff/ | the two configurations, the specification's limits, the drawn row's own limits and the pending list |
 | tests/ | tcltest tests, their cases, and the planted faults |
@@ -364,12 +414,11 @@ make check           # netlists, layout and benches, signoff run on each configu
 | fault | configuration | patch | caught by |
 |---|---|---|---|
 | the two segment 3 cells take their search lines crossed, in the netlist and the layout's labels alike | hawcam | tests/faults/crossed_search_lines.patch | word_cases |
-| the output PMOS of the evl driver is 3.2 um wide instead of 32 um, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.862 ns at ss and -20 C, against 1.462 ns without it) |
+| the output PMOS of the evl driver is 3.2 um wide instead of 32 um, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.766 ns at ss and -20 C, against 1.381 ns without it) |
 | the sequencer loads fail_addr at every failing search, not only at the first | hawcam | tests/faults/last_failure_latched.patch | logic_bench (126 failed checks) |
 | the Via1 that takes t1 off the chain pad between bits 14 and 15 is left out | hawcam_row | tests/faults/dropped_t1_via.patch | LVS |
 
-All four were caught in the CI run at commit b3b3b8f. The figures in brackets come from
-`signoff sim` runs of the patched copy in the working tree, not kept.
+All four were caught in the CI run at commit dece9b3, which gave the figures in brackets.
 
 ## Simulation cost
 

@@ -242,7 +242,7 @@ every own value and every flipped bit, and passes on a clean core.
 
 Every figure below comes from the clean-clone CI run of `make check` at commit dece9b3, with
 `signoff run signoff/hawcam.toml` and `signoff run signoff/hawcam_row.toml`, both with the verdict
-SIGNOFF PASS. The rows that the specification sets on the extracted row simulate the drawn row,
+SIGNOFF PASS. The clean-clone CI run at commit 3f9ae6a gave every figure of both the same. The rows that the specification sets on the extracted row simulate the drawn row,
 extracted by Magic with capacitance only and with each device's fingers merged into one. The
 array rows simulate 16 such rows with the schematic drivers. The worst value over the corners,
 temperatures and mismatch samples of each row is given.
@@ -424,20 +424,29 @@ All four were caught in the CI run at commit dece9b3, which gave the figures in 
 
 | run | wall time | processor time |
 |---|---|---|
-| `.ci/run` on 8 cores (whole `make check`) at b3b3b8f | 22.9 min | 172.4 min |
+| `.ci/run` on 8 cores (whole `make check`) at 3f9ae6a | 25.8 min | 192.6 min |
+| the same at dece9b3, before the delay deck was cut at 4 ns after its timed edge | 28.3 min | 211.8 min |
+| the same at b3b3b8f, before the 20 delay samples at ss and -20 C | 22.9 min | 172.4 min |
 | `.ci/run` at cef612d, before the model, the sequencer and the self-test | 19.4 min | 123.4 min |
 | the same at 719bae5, with the 20 runs of `ml_hold_cold` | 26.3 min | 175.8 min |
-| one pattern bench (two decks of 18 cycles side by side) in the CI run at b3b3b8f | 673 to 712 s | |
-| the search bench (eight decks of nine searches side by side) in the same run | 544 s | |
-| one selftest run (18 cycles of 9.2 ns after the release) in the same run | 316 to 352 s | |
-| one model bench (four decks) in the same run | 148 to 371 s | |
-| the flow bench in the same run | 80 s | |
+| one pattern bench (two decks of 18 cycles side by side) in the CI run at 3f9ae6a | 720 to 749 s | 49.2 min for all ten decks |
+| the search bench (eight decks of nine searches side by side) in the same run | 627 s | 29.8 min |
+| one selftest run (18 cycles of 9.2 ns after the release) in the same run | 335 to 364 s | |
+| one model bench (four decks) in the same run | 147 to 361 s | 15.1 min for all five |
+| one delay run (22 in all, 20 of them mismatch samples) in the same run | 17 to 26 s | |
+| one ml_hold run (120 in all) in the same run | 20 to 37 s | |
+| the flow bench in the CI run at b3b3b8f | 80 s | |
 | one selftest run at tt alone (`signoff sim`) | | 5.3 min |
 | one model bench at tt alone (`signoff sim`) | 2 min | 2.7 min |
 | `make selftest` (130 cycles at tt) at b3b3b8f, beside the crossings | 32.5 min | |
 
-The CI times are those of `make check` in the runs named (1376.5 s wall and 10345.5 s user at
-b3b3b8f). In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
+The CI times are those of `make check` in the runs named (1546.5 s wall, 11500.2 s user and
+54.8 s system at 3f9ae6a). The 20 delay samples of `delay_slow_mismatch` took CI to 211.8
+processor minutes at dece9b3, over the 200 allowed. The delay deck now ends 4 ns after its timed
+edge, with the same figures. That saves about a sixth of each delay run, less than the 19 minutes
+between the two CI runs, whose pattern decks also took 49.2 against 57.3 processor minutes on
+the same netlists, so CI time on this machine varies by some 10 % from run to run and 192.6
+minutes leaves little margin. In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
 run, so the pattern bench runs its two phases as two decks side by side, each on one thread in
 its own folder, as the search bench runs its eight. The long command benches come first in
 signoff/hawcam.toml, so that they start early and the many short row runs fill the cores at the

@@ -2,12 +2,9 @@
 
 source [file join [file dirname [info script]] wave.tcl]
 
-# A window file names one supply (current and supply lines), or supply groups: a groups line with
-# their names in order and a group line for each name with its current and supply columns. The
-# single supply is returned as one group without a name.
+# A window file names the supply groups in order on a groups line, and gives a group line for each
+# name with its current and supply columns.
 proc read_window {path} {
-    set current ""
-    set supply ""
     set names {}
     set declared 0
     set columns [dict create]
@@ -15,12 +12,6 @@ proc read_window {path} {
     foreach entry [wave::read_spec $path] {
         set arguments [lassign $entry number keyword]
         switch -- $keyword {
-            current - supply {
-                if {[llength $arguments] != 1} {
-                    error "$path: line $number: $keyword takes one column"
-                }
-                set $keyword [lindex $arguments 0]
-            }
             groups {
                 if {$declared} {
                     error "$path: line $number: second groups line"
@@ -67,20 +58,8 @@ proc read_window {path} {
     if {$window eq ""} {
         error "$path: no window line"
     }
-
-    if {!$declared && ![dict size $columns]} {
-        foreach {name value} [list current $current supply $supply] {
-            if {$value eq ""} {
-                error "$path: no $name line"
-            }
-        }
-        return [list [list [list "" $current $supply]] $window]
-    }
-    if {$current ne "" || $supply ne ""} {
-        error "$path: current or supply line beside supply groups"
-    }
     if {!$declared} {
-        error "$path: group lines without a groups line"
+        error "$path: no groups line"
     }
     dict for {name entry} $columns {
         if {$name ni $names} {
@@ -143,9 +122,7 @@ wave::main "energy.tcl DATA WINDOW \[DATA WINDOW ...\]" pairs {
 
     set energy 0.0
     dict for {name group_energy} $totals {
-        if {$name ne ""} {
-            puts [format "energy_%s_pj = %.4f" $name [expr {$group_energy / $searches * 1e12}]]
-        }
+        puts [format "energy_%s_pj = %.4f" $name [expr {$group_energy / $searches * 1e12}]]
         set energy [expr {$energy + $group_energy}]
     }
     puts [format "energy_pj = %.4f" [expr {$energy / $searches * 1e12}]]

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set ramp [table ramp.txt {time i(vdd) v(vdd)} {{0 0 1} {10e-9 -1e-3 1} {20e-9 -1e-3 1}}]
 
 proc window {name body} {
-    text_file $name "current i(vdd)\nsupply v(vdd)\n$body"
+    text_file $name "groups all\ngroup all i(vdd) v(vdd)\n$body"
 }
 
 test energy-1 {ramp energy and mean power} -body {
@@ -30,7 +30,7 @@ test energy-4 {window outside the record fails} -body {
 } -result {1 {} {}}
 
 test energy-5 {missing current column fails} -body {
-    set spec [text_file other.txt "current i(vdda)\nsupply v(vdd)\nwindow 0 10n 1\n"]
+    set spec [text_file other.txt "groups all\ngroup all i(vdda) v(vdd)\nwindow 0 10n 1\n"]
     lassign [measure energy.tcl $ramp $spec] status output
     list $status [figure $output energy_pj]
 } -result {1 {}}
@@ -41,13 +41,13 @@ test energy-6 {zero count fails} -body {
 } -result {1 {}}
 
 test energy-7 {garbled data fails} -body {
-    set spec [text_file garbled_window.txt "current v(a)\nsupply v(a)\nwindow 0 1n 1\n"]
+    set spec [text_file garbled_window.txt "groups all\ngroup all v(a) v(a)\nwindow 0 1n 1\n"]
     lassign [measure energy.tcl [file join $cases garbled.txt] $spec] status output
     list $status [figure $output energy_pj]
 } -result {1 {}}
 
 test energy-8 {missing window line fails} -body {
-    lassign [measure energy.tcl $ramp [text_file nowindow.txt "current i(vdd)\nsupply v(vdd)\n"]] status output
+    lassign [measure energy.tcl $ramp [text_file nowindow.txt "groups all\ngroup all i(vdd) v(vdd)\n"]] status output
     list $status [figure $output energy_pj]
 } -result {1 {}}
 
@@ -132,7 +132,7 @@ test energy-17 {records with other groups fail} -body {
     list $status [figure $output energy_pj]
 } -result {1 {}}
 
-test energy-18 {a current line beside groups fails} -body {
+test energy-18 {a current line of one supply fails} -body {
     set spec [text_file mixed.txt "current i(vdd_row)\n${group_lines}window 0 10n 1\n"]
     lassign [measure energy.tcl $grouped $spec] status output
     list $status [figure $output energy_pj]

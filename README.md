@@ -242,7 +242,8 @@ every own value and every flipped bit, and passes on a clean core.
 
 Every figure below comes from the clean-clone CI run of `make check` at commit dece9b3, with
 `signoff run signoff/hawcam.toml` and `signoff run signoff/hawcam_row.toml`, both with the verdict
-SIGNOFF PASS. The clean-clone CI run at commit 3f9ae6a gave every figure of both the same. The rows that the specification sets on the extracted row simulate the drawn row,
+SIGNOFF PASS. The clean-clone CI runs at commits 3f9ae6a and 9172314 gave every figure of both
+the same. The rows that the specification sets on the extracted row simulate the drawn row,
 extracted by Magic with capacitance only and with each device's fingers merged into one. The
 array rows simulate 16 such rows with the schematic drivers. The worst value over the corners,
 temperatures and mismatch samples of each row is given.
@@ -292,7 +293,7 @@ benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row `race` holds
 
 The delay bench prints the time of each stage from the falling edge of `pre`, at the 50 % crossing
 of each node, and the lowest nl of the matching word before its flag rises. At ss, 1.08 V and
--20 C, in the same CI run:
+-20 C, on the extracted row with its schematic drivers, in the same CI run:
 
 | stage | node and edge | nominal (ns) | 20 samples (ns) | sigma (ps) |
 |---|---|---|---|---|
@@ -313,7 +314,8 @@ brought the nominal delay to 1.245 ns but raised the search energy to 2.73 pJ, a
 (see doc/failures.rst).
 
 The search bench feeds four groups of the core from supplies of their own and prints each
-group's energy per search, in the same CI run at tt:
+group's energy per search, on 16 extracted rows with the schematic drivers, in the same CI run at
+tt:
 
 | group | energy (pJ) |
 |---|---|
@@ -424,7 +426,8 @@ All four were caught in the CI run at commit dece9b3, which gave the figures in 
 
 | run | wall time | processor time |
 |---|---|---|
-| `.ci/run` on 8 cores (whole `make check`) at 3f9ae6a | 25.8 min | 192.6 min |
+| `.ci/run` on 8 cores (whole `make check`) at 9172314 | 28.1 min | 209.5 min |
+| the same at 3f9ae6a, with the same benches | 25.8 min | 192.6 min |
 | the same at dece9b3, before the delay deck was cut at 4 ns after its timed edge | 28.3 min | 211.8 min |
 | the same at b3b3b8f, before the 20 delay samples at ss and -20 C | 22.9 min | 172.4 min |
 | `.ci/run` at cef612d, before the model, the sequencer and the self-test | 19.4 min | 123.4 min |
@@ -445,8 +448,10 @@ The CI times are those of `make check` in the runs named (1546.5 s wall, 11500.2
 processor minutes at dece9b3, over the 200 allowed. The delay deck now ends 4 ns after its timed
 edge, with the same figures. That saves about a sixth of each delay run, less than the 19 minutes
 between the two CI runs, whose pattern decks also took 49.2 against 57.3 processor minutes on
-the same netlists, so CI time on this machine varies by some 10 % from run to run and 192.6
-minutes leaves little margin. In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
+the same netlists. The next clean-clone run, at 9172314 with the same benches and the same
+figures, took 209.5 processor minutes (pattern 52.9, search 32.1, model 16.3). CI time on this
+machine varies by some 10 % from run to run, and the check does not hold the budget of 200
+processor minutes in every run. The array decks must get cheaper before anything is added. In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
 run, so the pattern bench runs its two phases as two decks side by side, each on one thread in
 its own folder, as the search bench runs its eight. The long command benches come first in
 signoff/hawcam.toml, so that they start early and the many short row runs fill the cores at the

@@ -2,7 +2,7 @@
 # that the row draws over the tiles
 
 namespace eval frame {
-    namespace export rect
+    namespace export rect port_label
     variable height 7.2
     variable nwell_bottom 3.9
 
@@ -58,4 +58,14 @@ proc frame::rails {width {well 1}} {
         rect nsc 0.37 [expr {$top - 0.47}] [expr {$width - 0.37}] [expr {$top - 0.31}]
     }
     rect m1 0 [expr {$top - 0.6}] $width $top
+}
+
+# a port, or with port 0 a probe label, on a shape painted in the current cell
+proc frame::port_label {net shape {port 1}} {
+    lassign $shape layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    if {$port} {
+        port make
+    }
 }

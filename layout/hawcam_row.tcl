@@ -5,7 +5,7 @@ foreach tile {frame cam_xnor cam_xor replica seg_ctrl ml_sense} {
     source [file join $here $tile.tcl]
 }
 
-namespace import frame::rect
+namespace import frame::rect frame::port_label
 
 # tiles
 foreach tile {cam_xnor_tile cam_xor_tile replica_tile seg_ctrl_tile ml_sense_tile} {
@@ -168,16 +168,6 @@ lappend xs {*}[drop_vias vg [pin xsense t1]]
 rect m3 [expr {[lindex $xs 0] - 0.3}] 0.85 [expr {[lindex $xs end] + 0.3}] 1.15
 
 # ports on metal in the top cell
-proc port_label {net shape {port 1}} {
-    lassign $shape layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c $layer
-    if {$port} {
-        port make
-    }
-}
-
 set wl_y [frame::track_y wl]
 port_label wl [list m3 [lindex [dict get $spans wl] 0] [expr {$wl_y - 0.15}] \
     [expr {[lindex [dict get $spans wl] 0] + 0.5}] [expr {$wl_y + 0.15}]]
@@ -205,5 +195,9 @@ foreach net {en3 ml} {
 }
 
 puts "hawcam_row: [format %.2f $row_width] um x $frame::height um"
-gds write hawcam_row
-quit -noprompt
+
+# the core's script sources this one and writes the row with the rest
+if {[file normalize [info script]] eq [file normalize [lindex $argv end]]} {
+    gds write hawcam_row
+    quit -noprompt
+}

@@ -1,5 +1,5 @@
 source [file join [file dirname [info script]] deck.tcl]
-source [file join [file dirname [info script]] floorplan.tcl]
+source [file join [file dirname [info script]] wires.tcl]
 
 namespace eval model_bench {
     # one supply a block, so that each energy is read from its own source
@@ -65,13 +65,11 @@ proc model_bench::current_columns {blocks} {
     return $columns
 }
 
-# feed wires of the core for the given nets
+# wires of the core for the given nets
 proc model_bench::feed_lines {nets} {
-    set wires [floorplan::core_wires]
     set lines {}
     foreach net $nets {
-        set fF [expr {[dict get $wires $net] * $floorplan::wire_fF_per_um}]
-        lappend lines [spicelib::wire feed_$net $net $fF 0]
+        lappend lines [spicelib::wire feed_$net $net [wires::fF $net] 0]
     }
     return $lines
 }
@@ -303,7 +301,7 @@ proc model_bench::row_deck {includes loads} {
     }
     lappend lines {*}[row_inputs $timed 0] {*}[row_load_lines $loads 15 [search_nets]]
     lappend lines {*}[bitline_load_lines 15] {*}[feed_lines [column_nets]]
-    lappend lines [spicelib::wire feed_wl wl [expr {$floorplan::word_feed_um * $floorplan::wire_fF_per_um}] 0]
+    lappend lines [spicelib::wire feed_wl wl [wires::word_line] 0]
     lappend lines {*}[deck::row_instance]
 
     set saves [list vdd pre match vdd#branch vcontrol#branch vsearch#branch]
@@ -348,7 +346,7 @@ proc model_bench::drivers_deck {includes drivers_netlist loads} {
     lappend lines "" "* the 16 rows and the feed wires"
     lappend lines {*}[row_load_lines $loads 16 [concat lat evl pch_n [search_nets]]]
     lappend lines {*}[bitline_load_lines 16]
-    lappend lines {*}[feed_lines [dict keys [floorplan::core_wires]]]
+    lappend lines {*}[feed_lines [concat lat evl pch_n we_sel test_sel [column_nets] [deck::bus wl 16]]]
 
     set saves [list vdd pre vcontrol#branch vsearch#branch vwrite#branch vword#branch]
     lappend lines {*}[deck::tail [stop_time $timed] $saves model_drivers.txt $max_step {} $deck::row_options]

@@ -1,14 +1,21 @@
 #!/usr/bin/env tclsh
-# usage: tclsh gen/core.tcl [CELLDIR] [OUTDIR]
+# usage: tclsh gen/core.tcl CELLDIR OUTDIR [WIRES]
 #
-# Writes the driver cells to hawcam_drivers.spice, and hawcam_core to hawcam_core.spice.
-# hawcam_row comes from its own file, so that a drawn and extracted row can replace it.
+# Writes the search-line driver and the pre-driver to drivers_search.spice, the write and
+# word-line drivers to drivers_write.spice, and the whole core with its rows and drivers, as the
+# drawn core is compared with it, to hawcam_core_schematic.spice. Given the table of wires
+# measured on the extracted core (meas/core_wires.tcl), it also writes hawcam_core to
+# hawcam_core.spice with those wires, for the benches. hawcam_row and the drivers come from files
+# of their own there, so that the drawn and extracted blocks can replace them.
 
 source [file join [file dirname [info script]] spicelib.tcl]
-source [file join [file dirname [info script]] floorplan.tcl]
+source [file join [file dirname [info script]] wires.tcl]
 
-set celldir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/cells"}]
-set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build"}]
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: core.tcl CELLDIR OUTDIR \[WIRES\]"
+    exit 2
+}
+lassign $argv celldir outdir wires
 
 set drivers {sl_driver wr_driver wl_driver pre_driver}
 set cells [spicelib::collect $celldir $drivers]
@@ -24,11 +31,14 @@ proc bus {name width} {
     return $nets
 }
 
-set lines {}
-dict for {name text} $cells {
-    lappend lines $text ""
+# the search path's drivers, which are drawn leaves of the benches, and the write path's
+foreach {file names} {drivers_search {sl_driver pre_driver} drivers_write {wr_driver wl_driver}} {
+    set lines {}
+    foreach name $names {
+        lappend lines [dict get $cells $name] ""
+    }
+    spicelib::write [file join $outdir $file.spice] [join $lines \n]
 }
-spicelib::write [file join $outdir hawcam_drivers.spice] [join $lines \n]
 
 set lines {}
 
@@ -69,11 +79,17 @@ for {set w 0} {$w < 16} {incr w} {
     lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd_row vss hawcam_row"
 }
 
-# feed wires from the drivers to the array
-lappend lines ""
-dict for {net length} [floorplan::core_wires] {
-    lappend lines [spicelib::wire $net $net [expr {$length * $floorplan::wire_fF_per_um}]]
-}
-lappend lines ".ends hawcam_core" ""
+# the schematic of the drawn core: every subcircuit, no wires
+set rowtext [spicelib::subckts [file join $outdir hawcam_row.spice]]
+set schematic [concat [dict values $rowtext] [dict values $cells] $lines [list ".ends hawcam_core" ""]]
+spicelib::write [file join $outdir hawcam_core_schematic.spice] [join $schematic \n]
 
-spicelib::write [file join $outdir hawcam_core.spice] [join $lines \n]
+# wires between the blocks as measured on the extracted core
+if {$wires ne ""} {
+    lappend lines "" "* wiring of the extracted core less its drawn leaves' own, from $wires"
+    foreach {net fF} [wires::load_table $wires] {
+        lappend lines [spicelib::wire $net $net $fF]
+    }
+    lappend lines ".ends hawcam_core" ""
+    spicelib::write [file join $outdir hawcam_core.spice] [join $lines \n]
+}

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] stim.tcl]
 source [file join [file dirname [info script]] spicelib.tcl]
-source [file join [file dirname [info script]] floorplan.tcl]
+source [file join [file dirname [info script]] wires.tcl]
 
 namespace eval deck {
     # The other 15 rows on shared nets (fF). The controls and search lines are 15 times the
@@ -31,8 +31,13 @@ namespace eval deck {
     # supply pins of the core by group, in pin order
     variable core_supplies {row vdd_row sl vdd_sl wr vdd_wr pre vdd_pre}
 
-    variable row_includes {build/hawcam_row.spice build/hawcam_drivers.spice}
-    variable core_includes {build/hawcam_row.spice build/hawcam_drivers.spice build/hawcam_core.spice}
+    variable row_includes {build/hawcam_row.spice build/drivers_search.spice}
+    variable core_includes {build/hawcam_row.spice build/drivers_search.spice build/drivers_write.spice
+        build/hawcam_core.spice}
+
+    # the schematics of the drawn leaves, for which a command bench includes the sign-off tool's
+    # netlist instead
+    variable drawn_includes {build/hawcam_row.spice build/drivers_search.spice}
 
     variable is_write {{cycle} {expr {[dict get $cycle op] eq "write"}}}
     variable search_line {{cycle i level} {
@@ -191,10 +196,9 @@ proc deck::control_loads {} {
     return $lines
 }
 
-# the core's feed wire from its driver to the array
+# the core's wire from a driver to the array, as measured on the extracted core
 proc deck::feed_wire {net} {
-    set length [dict get [floorplan::core_wires] $net]
-    return [spicelib::wire feed_$net $net [expr {$length * $floorplan::wire_fF_per_um}] 0]
+    return [spicelib::wire feed_$net $net [wires::fF $net] 0]
 }
 
 # pre_driver with its other selects tied off
@@ -251,8 +255,9 @@ proc deck::core_ports {{supplies {}}} {
 }
 
 # the whole core from its pins, with the test inputs tied inactive; the cells start at 0, or
-# holding the given words
-proc deck::core_lines {timed {stored {}} {supplies {}}} {
+# holding the given words. The store nodes are named as in the 16 extracted rows, or as in the
+# flat extraction of the drawn core (xrow7_xbit0_d).
+proc deck::core_lines {timed {stored {}} {supplies {}} {flat 0}} {
     variable match_load_fF
     variable is_write
     variable key_bit
@@ -281,20 +286,41 @@ proc deck::core_lines {timed {stored {}} {supplies {}}} {
     # The store nodes carry the names of the extracted row (xbit0/d becomes xbit0_d), and
     # ngspice ignores an .ic on a node it does not know, so the tail reads one of them back.
     lappend lines "" "* cells before the first cycle"
+    set separator [expr {$flat ? "_" : "."}]
     for {set w 0} {$w < 16} {incr w} {
         set nodes {}
         for {set i 0} {$i < 16} {incr i} {
+            set node xdut.xrow$w${separator}xbit${i}
             if {[llength $stored]} {
                 set bit [stim::bit [lindex $stored $w] $i]
-                lappend nodes "v(xdut.xrow$w.xbit${i}_d)=[stim::level $bit]"
-                lappend nodes "v(xdut.xrow$w.xbit${i}_db)=[stim::level [expr {1 - $bit}]]"
+                lappend nodes "v(${node}_d)=[stim::level $bit]"
+                lappend nodes "v(${node}_db)=[stim::level [expr {1 - $bit}]]"
             } else {
-                lappend nodes "v(xdut.xrow$w.xbit${i}_d)=0"
+                lappend nodes "v(${node}_d)=0"
             }
         }
         lappend lines ".ic [join $nodes]"
     }
     return $lines
+}
+
+# a command bench's includes: the sign-off tool's netlist of the drawn leaves in place of the
+# first of their schematics, and the others dropped
+proc deck::signoff_includes {includes netlist} {
+    variable drawn_includes
+    set drawn [lmap path $drawn_includes {file tail $path}]
+    set out {}
+    foreach path $includes {
+        if {[file tail $path] ni $drawn} {
+            lappend out $path
+        } elseif {$netlist ni $out} {
+            lappend out $netlist
+        }
+    }
+    if {$netlist ni $out} {
+        error "no drawn leaf among the includes [join $includes]"
+    }
+    return $out
 }
 
 # the level that the start node must read back, for run_parts.tcl

@@ -73,7 +73,7 @@ proc run_vvp {image arguments} {
 
 set started [clock milliseconds]
 set dir $env(SIGNOFF_DIR)
-set drivers_netlist [need [file join $root build hawcam_drivers.spice]]
+set drivers_netlist [need [file join $root build drivers_write.spice]]
 set core_netlist [need [file join $root build hawcam_core.spice]]
 set header [need $env(SIGNOFF_HEADER)]
 set netlist [need $env(SIGNOFF_NETLIST)]
@@ -97,7 +97,7 @@ puts [format "one row's load: lat %.2f fF, evl %.2f fF, pch_n %.2f fF, search li
 launch::deck row [file join $dir row] \
     [model_bench::row_deck [list $header $netlist $drivers_netlist] $loads]
 launch::deck drivers [file join $dir drivers] \
-    [model_bench::drivers_deck [list $header $drivers_netlist] $drivers_netlist $loads]
+    [model_bench::drivers_deck [list $header $netlist $drivers_netlist] $drivers_netlist $loads]
 wait_for {row drivers core}
 check_start_level [file join $dir core run.log] [model_bench::start_level $env(SIGNOFF_VDD)]
 

@@ -18,25 +18,27 @@ if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]] || [li
 lassign $argv bench parts
 set root [pwd]
 source [file join $root gen launch.tcl]
+source [file join $root gen deck.tcl]
 
 proc deck_for {part} {
     global env root bench
     set in [open [file join $root build benches $bench$part.sp]]
     set lines [split [read $in] \n]
     close $in
-    set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)"]
+    set includes {}
+    set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            # the tool's netlist stands in for the row
-            if {[file tail $path] eq "hawcam_row.spice"} {
-                set line ".include $env(SIGNOFF_NETLIST)"
-            } else {
-                set line ".include [file join $root $path]"
-            }
+            lappend includes [file join $root $path]
+        } else {
+            lappend body $line
         }
-        lappend out $line
     }
-    return [join $out \n]
+    set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)"]
+    foreach path [deck::signoff_includes $includes $env(SIGNOFF_NETLIST)] {
+        lappend out ".include $path"
+    }
+    return [join [concat $out $body] \n]
 }
 
 proc start_error {log path} {

@@ -337,7 +337,7 @@ if {$mode eq "whole"} {
     spicelib::write [file join $folder .spiceinit] "$init\nset num_threads=1\n"
     set env(PDK) ihp-sg13g2
     set env(SPICE_USERINIT_DIR) $folder
-    set row [file join $root build hawcam_row_extracted.spice]
+    set drawn [lmap block {hawcam_row sl_driver pre_driver} {file join $root build ${block}_extracted.spice}]
 } else {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -347,9 +347,9 @@ if {$mode eq "whole"} {
     }
     set folder $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
-    set row $env(SIGNOFF_NETLIST)
+    set drawn [list $env(SIGNOFF_NETLIST)]
 }
-foreach file [list $row $root/build/hawcam_drivers.spice $root/build/hawcam_core.spice] {
+foreach file [concat $drawn [list $root/build/drivers_write.spice $root/build/hawcam_core.spice]] {
     if {![file exists $file]} {
         puts stderr "run_selftest.tcl: no $file (run make netlists extracted)"
         exit 2
@@ -365,11 +365,11 @@ if {[catch {
 
     # deck
     lassign [selftest::plan $mode] sampled timed
-    set includes [list $header $row $root/build/hawcam_drivers.spice $root/build/hawcam_core.spice]
+    set includes [concat [list $header] $drawn [list $root/build/drivers_write.spice $root/build/hawcam_core.spice]]
     set core hawcam_core
     if {$mode eq "fault"} {
         set stuck [file join $folder stuck_cells.spice]
-        spicelib::write $stuck [selftest::stuck_cells $row]
+        spicelib::write $stuck [selftest::stuck_cells [lindex $drawn 0]]
         lappend includes $stuck
         set core hawcam_core_stuck
     }

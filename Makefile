@@ -8,7 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-.PHONY: all cells netlists benches layout extracted plots delay-sweep datasheet-plots demo crossings \
+RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+.PHONY: all cells netlists benches layout extracted plots delay-sweep datasheet-plots demo crossings $(RUNS) \
 	selftest check test signoff pending clean
 
 all: layout extracted netlists benches
@@ -136,9 +138,14 @@ crossings: all
 test:
 	$(TCLSH) tests/all.tcl
 
-# every configuration whole, then the open items
+# every configuration whole, side by side so that the short ones fill the cores that the main
+# one leaves idle at its end; each log is printed whole once its run ends
 signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(RUNS)
+
+$(RUNS): signoff-%:
+	@mkdir -p $(BUILD); status=0; signoff run signoff/$*.toml > $(BUILD)/signoff-$*.log 2>&1 || status=$$?; \
+		cat $(BUILD)/signoff-$*.log; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -139,12 +139,15 @@ test:
 	$(TCLSH) tests/all.tcl
 
 # every configuration whole, side by side so that the short ones fill the cores that the main
-# one leaves idle at its end; each log is printed whole once its run ends
+# one leaves idle at its end; each log is printed whole once its run ends. The runs leave make's
+# job server behind, because the flow and the faults' builds call make themselves and the flow
+# breaks when its steps run side by side.
 signoff: all
 	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(RUNS)
 
 $(RUNS): signoff-%:
-	@mkdir -p $(BUILD); status=0; signoff run signoff/$*.toml > $(BUILD)/signoff-$*.log 2>&1 || status=$$?; \
+	@mkdir -p $(BUILD); status=0; \
+		env -u MAKEFLAGS -u MFLAGS signoff run signoff/$*.toml > $(BUILD)/signoff-$*.log 2>&1 || status=$$?; \
 		cat $(BUILD)/signoff-$*.log; exit $$status
 
 pending:

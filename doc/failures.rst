@@ -293,6 +293,45 @@ Icarus 13 on expressions over arrays
    counted wrong. The model tests each part on its own and counts the rising search lines bit
    by bit.
 
+Drawn core
+----------
+
+The failures below were met while the periphery tiles and the core were drawn. The DRC and LVS
+figures come from ``signoff run`` of the core's configuration and of a scratch configuration
+of each tile alone, on the scripts as they stood, and were not kept.
+
+Write driver taller than planned
+   The 34 devices of ``wr_driver`` did not fit two rows of the 7.2 um frame at the 5.0 um pitch.
+   A third row on the upper vss rail, with a vdd rail of its own under the top vss rail, makes
+   the tile 19.6 um tall, and the two column drivers 34.0 um together. The bit-line stack
+   devices (2 um, two fingers in the schematic) are drawn as one finger each, which gives the
+   bit lines about twice the drain area of two fingers.
+
+Search-line driver's vss rails apart
+   The two vss rails of ``sl_driver`` met only through the substrate, and LVS took them as two
+   nets. A Metal2 strap joins them at the tile's right side.
+
+Metal3 endcap at the trunks
+   The ``lat``, ``evl`` and ``pch_n`` trunks started exactly at their Via2 on the line in the
+   controller's column, and the kit's deck found three Metal3 endcap errors (M3.c1). Each trunk
+   now starts on a Metal3 landing pad.
+
+Via2 on the write driver's vdd strap
+   The decoder's vdd link lands on the 0.2 um vdd strap of bit 0's write driver, where the Via2
+   lacked its Metal2 endcap (V2.c1). A 0.38 um pad came 0.21 um short of the tile's own Metal2
+   (M2.b). A 0.2 by 0.38 um patch along the strap gives the endcap.
+
+Leaves' wiring above the core's
+   The first wire table stopped at ``slb2``, whose extracted search-line driver and rows carried
+   0.06 fF more than the whole core: a tile alone sees fringe at an edge where the core carries
+   the same net on. Deficits up to 0.5 fF now count as no wire (``tests/core_wires.test``).
+
+Command benches without the drawn drivers
+   With only ``hawcam_row`` named as their cell, the command benches got the row alone from the
+   sign-off tool, and the pattern decks stopped on an unknown ``pre_driver``. They now name the
+   row, ``sl_driver`` and ``pre_driver``, and include the tool's netlist in place of the
+   schematics of all three (``deck::signoff_includes``).
+
 Benches
 -------
 
@@ -316,3 +355,10 @@ Core benches over the time budget
    With the default sparse solver the core took 394 s for its first 40 ns at tt, and the first
    CI run took 33 minutes and 207 processor minutes. With ngspice's KLU solver the same 40 ns took
    94 s with identical waveforms, so every transient bench now selects KLU.
+
+Delay deck without its write
+   With the word set in the cells by ``.ic`` and the first write left out, the delay deck ran
+   8 ns shorter, but the delay at ss, 1.08 V, -20 C came out 12 ps lower (1.357 against
+   1.370 ns) and the lowest ``nl`` before the flag 18 mV higher, so the state that the write
+   leaves matters to the timed search. The write stays (``signoff sim`` of ``delay`` at ss on the
+   drawn core's netlists, not kept).

@@ -29,9 +29,10 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-view.zoom_fit()
+# a span is a stretch of the row; without one the whole cell is shown
+box = view.cellview(0).cell.dbbox().enlarged(0.2, 0.2)
 if span:
-    view.zoom_box(db.DBox(span[0], -0.2, span[1], 7.4))
-width = 2400
-height = int(width * 7.6 / (span[1] - span[0] if span else 142.2))
-view.save_image(png, width, height)
+    box = db.DBox(span[0], -0.2, span[1], 7.4)
+view.zoom_box(box)
+width = 2400 if box.height() < 20 else 900
+view.save_image(png, width, int(width * box.height() / box.width()))

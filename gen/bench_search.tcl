@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] deck.tcl]
 
 set outdir [deck::outdir]
 
-# 64 random keys at the 20 ns cycle against 16 random words, in eight decks of 8 keys that run
+# 64 random keys at the 20 ns cycle against 16 random words, in four decks of 16 keys that run
 # side by side. The words stand in the cells from the start (pattern shows the writes), which
-# keeps each extracted core deck near 4 minutes. The first search of a deck starts from rest
+# keeps each extracted core deck near 7 minutes. The first search of a deck starts from rest
 # and draws less, so each deck opens with the last key of its part, which is not counted.
 expr {srand(20261222)}
 set words {}
@@ -27,7 +27,7 @@ dict for {group net} $deck::core_supplies {
     append groups "group $group i($net) v($net)\n"
 }
 
-set parts 8
+set parts 4
 set per_part [expr {[llength $keys] / $parts}]
 for {set part 0} {$part < $parts} {incr part} {
     set counted [lrange $keys [expr {$per_part * $part}] [expr {$per_part * ($part + 1) - 1}]]

@@ -41,7 +41,8 @@ Block diagram
     match ───────►└──────────────────────────┘
 
 The core (hawcam_core) holds the 16 word rows, the search-line drivers, the write drivers with
-their bit-line precharge, the word-line decoder and the pre-driver. The test sequencer
+their bit-line precharge, the word-line decoder and the pre-driver, drawn as one hard macro
+(see Macro outline and pins). The test sequencer
 (hawcam_test) is the only logic, and the input selects in front of the core are transistor-level,
 so the functional path crosses no synthesised logic.
 
@@ -161,19 +162,19 @@ shows a short low pulse on its flag after the second falling edge of ``pre``.
    * - ``pre`` falling to ``match`` rising, case 8
      - tPD
      - 
-     - 1.462
+     - 1.370
      - ns
-     - ss, 1.08 V, -20 C, extracted row with its drivers, 15 fF
+     - ss, 1.08 V, -20 C, extracted row with its extracted drivers, 15 fF (1.401 ns in the worst of 20 mismatch samples)
    * - same, typical
      - tPD
      - 
-     - 0.764
+     - 0.778
      - ns
      - tt, 1.20 V, 27 C, model calibration
    * - ``pre`` falling to ``match`` falling, flag that was high
      - tFALL
      - 
-     - 0.819
+     - 0.799
      - ns
      - ss, 1.08 V, -20 C, model calibration
    * - ``clk`` rising after ``pre`` rising
@@ -193,13 +194,15 @@ Figures
 -------
 
 Every figure of the specification is given with its limit, its value, the view it comes from
-and the run that made it. "CI dece9b3" is the clean-clone CI run of ``make check`` at commit
-dece9b3, whose two sign-off runs both ended with SIGNOFF PASS. The extracted row is Magic's extraction of the drawn row (capacitance
-only, fingers of each device merged). The array figures simulate 16 such rows with the
-schematic drivers, decoder and pre-driver and estimated feed wires. The schematic view is the
-xschem cell with kit junction areas. The model view is the real-number model calibrated at the
-same corner. The value is the worst over the corners, temperatures and mismatch samples that
-the row names.
+and the run that made it. "CI ae08cb8" is the clean-clone CI run of ``make check`` at commit
+ae08cb8, whose three sign-off runs all ended with SIGNOFF PASS. The extracted row is Magic's
+extraction of the drawn row (capacitance only, fingers of each device merged), simulated with
+the drawn and extracted search-line drivers and pre-driver. The array figures simulate 16 such
+rows with those drivers, the schematic write and word-line drivers, and the wires between the
+blocks measured on the extracted core. The drawn core is Magic's flat extraction of the whole
+macro. The schematic view is the xschem cell with kit junction areas. The model view is the
+real-number model calibrated at the same corner. The value is the worst over the corners,
+temperatures and mismatch samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -214,122 +217,132 @@ the row names.
      - 0
      - 0
      - every corner
-     - extracted row, CI dece9b3
+     - extracted row, CI ae08cb8
    * - Delay from ``pre`` falling to ``match``, 1.08 V
      - 1.5 ns
-     - 1.381 ns
-     - ss, -20 C (1.338 ns at 85 C)
-     - extracted row with schematic drivers, CI dece9b3
+     - 1.370 ns
+     - ss, -20 C (1.328 ns at 85 C)
+     - extracted row with extracted drivers, CI ae08cb8
    * - Same delay, stretch
      - 0.8 ns
-     - 1.381 ns, missed
+     - 1.370 ns, missed
      - ss, -20 C
-     - extracted row with schematic drivers, CI dece9b3
+     - extracted row with extracted drivers, CI ae08cb8
    * - Same delay at ss, -20 C over 20 mismatch samples (project's own row)
      - 1.5 ns
-     - 1.346 to 1.402 ns (sigma 15.5 ps)
-     - sample 18
-     - extracted row with schematic drivers, CI dece9b3
+     - 1.338 to 1.401 ns (sigma 16.7 ps)
+     - sample 4
+     - extracted row with extracted drivers, CI ae08cb8
    * - Lowest match line with one mismatched bit, 5 ns evaluate, 1.08 V, 85 C, 20 samples
      - 0.9 V min
-     - 1.023 V
-     - ff, sample 14
-     - extracted row, CI dece9b3
+     - 1.022 V
+     - ff, sample 12
+     - extracted row, CI ae08cb8
    * - Highest nl when en3 rises in case 6, same runs (project's own row)
      - 0.30 V
-     - 0.241 V
-     - sf
-     - extracted row, CI dece9b3
+     - 0.244 V
+     - sf, sample 7
+     - extracted row, CI ae08cb8
    * - Same at ss and -20 C (project's own row)
      - 0.9 V min
      - 1.037 V
-     - 
-     - extracted row, CI dece9b3
+     - sample 1
+     - extracted row, CI ae08cb8
    * - Wrong flags, checkerboard and inverse written and searched, tt
      - 0
      - 0
      - tt
-     - 16 extracted rows, schematic periphery, CI dece9b3
+     - 16 extracted rows, drawn search path, CI ae08cb8
    * - Same at every corner
      - 0
      - 0
      - every corner
-     - 16 extracted rows, schematic periphery, CI dece9b3
+     - 16 extracted rows, drawn search path, CI ae08cb8
    * - Hold noise margin of the store, 1.08 V, 20 samples
      - 180 mV min
      - 387 mV
      - ff, sample 12
-     - schematic cell, CI dece9b3
+     - schematic cell, CI ae08cb8
    * - Search energy, 64 random keys against random data
      - 3.0 pJ
-     - 2.58 pJ
+     - 2.58 pJ (2.584)
      - tt
-     - 16 extracted rows, schematic periphery, CI dece9b3
+     - 16 extracted rows, drawn search path, CI ae08cb8
    * - Same, stretch
      - 1.5 pJ
      - 2.58 pJ, missed
      - tt
-     - 16 extracted rows, schematic periphery, CI dece9b3
+     - 16 extracted rows, drawn search path, CI ae08cb8
    * - Total power with leakage at 50 M searches/s
      - 300 uW
-     - 129.1 uW
+     - 129.2 uW
      - tt
-     - 16 extracted rows, schematic periphery, CI dece9b3
+     - 16 extracted rows, drawn search path, CI ae08cb8
    * - Search energy, 4096 random keys against random words
      - 
-     - 2.59 pJ
+     - 2.63 pJ
      - tt
-     - model, CI dece9b3
+     - model, CI ae08cb8
    * - Total power at 50 M searches/s, 4096 random keys
      - 
-     - 129.4 uW
+     - 131.7 uW
      - tt
-     - model, CI dece9b3
+     - model, CI ae08cb8
    * - Model search delay against the transistors
      - 15 %
-     - 6.69 %
+     - 5.77 %
      - tt
-     - model against 16 extracted rows, CI dece9b3
+     - model against 16 extracted rows, CI ae08cb8
    * - Failed checks of the test-mode testbench
      - 0
      - 0
      - 
-     - sequencer RTL around the model, CI dece9b3
+     - sequencer RTL around the model, CI ae08cb8
    * - Unknown test-mode outputs after reset
      - 0
      - 0
      - 
-     - sequencer RTL, CI dece9b3
+     - sequencer RTL, CI ae08cb8
    * - Routing and DRC violations of the sequencer
      - 0
      - 0
      - 
-     - routed sequencer, CI dece9b3
+     - routed sequencer, CI ae08cb8
    * - Worst setup or hold slack, slow corner, 5 % derate
      - 0 ns min
      - 0.281 ns
      - hold
-     - routed sequencer, CI dece9b3
+     - routed sequencer, CI ae08cb8
    * - Same, fast corner
      - 0 ns min
      - 0.119 ns
      - hold
-     - routed sequencer, CI dece9b3
+     - routed sequencer, CI ae08cb8
    * - Wrong flags of the self-test on transistors (project's own)
      - 0
      - 0
      - every corner
-     - sequencer with 16 extracted rows, CI dece9b3
+     - sequencer with 16 extracted rows, CI ae08cb8
    * - Word latched with one cell tied low (project's own)
      - word 6
      - word 6
      - tt
-     - sequencer with 16 extracted rows, CI dece9b3
+     - sequencer with 16 extracted rows, CI ae08cb8
    * - DRC errors and LVS of the drawn row
      - 0, match
      - 0, match
      - 
-     - drawn row, CI dece9b3
+     - drawn row, CI ae08cb8
+   * - DRC errors and LVS of the drawn core and of each driver alone
+     - 0, match
+     - 0, match
+     - 
+     - drawn core, CI ae08cb8
+   * - Wrong flags of two back-to-back writes and four searches among case 6 neighbours (project's own)
+     - 0
+     - 0
+     - tt, ss, ff
+     - extracted drawn core, CI ae08cb8
 
 Supply and temperature
 ----------------------
@@ -394,7 +407,7 @@ single-bit mismatch against each stored value, in each segment, over the two pha
 On the transistor core, with the sequencer in co-simulation, the whole sequence passed at tt
 (``make selftest`` at commit b3b3b8f). Its 16 writes and first two searches gave every flag
 right at all five corners, and a cell tied to ground in word 6 was reported as word 6 at tt
-(CI dece9b3).
+(CI ae08cb8).
 
 .. list-table::
    :header-rows: 1
@@ -412,9 +425,9 @@ right at all five corners, and a cell tied to ground in word 6 was reported as w
 Timing over mismatch
 --------------------
 
-The delay bench times a case 8 search of the extracted row with its drivers from the falling
-edge of ``pre``, at the 50 % crossing of each stage's node. At ss, 1.08 V and -20 C over 20
-mismatch samples (CI dece9b3):
+The delay bench times a case 8 search of the extracted row with its extracted search-line
+drivers and pre-driver from the falling edge of ``pre``, at the 50 % crossing of each stage's
+node. At ss, 1.08 V and -20 C over 20 mismatch samples (CI ae08cb8):
 
 .. list-table::
    :header-rows: 1
@@ -425,29 +438,74 @@ mismatch samples (CI dece9b3):
      - Samples
      - Sigma
    * - ``evl`` rises (pre-driver)
-     - 0.167 ns
-     - 0.165 to 0.170 ns
+     - 0.153 ns
+     - 0.152 to 0.157 ns
      - 1.4 ps
    * - ``m1`` falls (segment 1)
-     - 0.361 ns
-     - 0.356 to 0.370 ns
-     - 3.8 ps
+     - 0.350 ns
+     - 0.346 to 0.380 ns
+     - 7.4 ps
    * - ``en3`` rises (segment 2, replica, detector)
-     - 0.986 ns
-     - 0.958 to 1.009 ns
-     - 14.7 ps
+     - 0.975 ns
+     - 0.950 to 0.998 ns
+     - 13.8 ps
    * - ``ml`` falls (match line)
-     - 1.169 ns
-     - 1.134 to 1.193 ns
-     - 16.2 ps
+     - 1.158 ns
+     - 1.127 to 1.186 ns
+     - 16.4 ps
    * - ``match`` rises (sense, latch, output)
-     - 1.381 ns
-     - 1.346 to 1.402 ns
-     - 15.5 ps
+     - 1.370 ns
+     - 1.338 to 1.401 ns
+     - 16.7 ps
 
 The replica race is held by the ``en3`` detector: in a word that mismatches in segment 2, ``nl``
-is at most 0.241 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C,
+is at most 0.244 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C,
 against a threshold of the ``nl`` device of at least 0.35 V.
+
+Macro outline and pins
+----------------------
+
+hawcam_core is a hard macro of 153.66 x 157.05 um (24132 um2), drawn in Magic with Metal1 to
+Metal4 and with Metal5 inside the rows. Its abstract is the LEF that Magic writes from the layout
+(``make layout`` leaves it in build/layout/hawcam_core.lef): every port on its own metal, the rest
+of the metal as obstruction, origin at the lower left corner of the outline. The sign-off tool's
+LEF check accepts it (CI ae08cb8). Coordinates below are from that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Pins
+     - Layer
+     - Place
+   * - ``key[i]``, ``t_key[i]``, ``wr_data[i]``, ``t_data[i]``
+     - Metal4
+     - bottom edge, under bit i, 0.2 um wide
+   * - ``pre``, ``we``, ``t_we``, ``test_sel``
+     - Metal2
+     - bottom edge, at x 19.58, 16.01, 17.47 and 12.46 um
+   * - ``wr_addr[3:0]``, ``t_addr[3:0]``
+     - Metal2
+     - left edge, y 13.2 to 41.7 um
+   * - ``match[15:0]``
+     - Metal3
+     - right edge, one at each row, 7.2 um apart
+   * - ``vdd_row``, ``vss``
+     - Metal4
+     - 1 um straps over the array, x 17.9 to 111.4 um
+   * - ``vdd_sl``, ``vdd_wr``, ``vss``
+     - Metal4
+     - 1 um straps under the array, in the replica's and the sense tile's columns
+   * - ``vdd_pre``
+     - Metal3
+     - strap along the bottom edge, x 21.4 to 34.4 um
+
+The bits' columns from the left edge of the array (11.86 um from the outline's left edge) are
+5.0 um wide for bits 0 to 3, 14 and 15 and 7.6 um for bits 4 to 13, with the segment
+controller's 6.2 um after bit 3, the replica's 10.5 um after bit 8 and the sense tile's
+19.1 um after bit 15. A bit's inputs lie 1.0 (``key``), 1.7 (``t_key``), 3.6 (``wr_data``) and
+4.3 um (``t_data``) from its column's left edge. The supply pins must all be joined to one supply
+by the chip's power grid. They are apart only so that each group's energy can be measured.
 
 Area
 ----
@@ -461,18 +519,27 @@ Area is reported only.
    * - Block
      - Area
      - Source
-   * - Word row (hawcam_row), drawn
-     - 141.8 x 7.2 um (1021 um2)
+   * - hawcam_core, drawn
+     - 153.66 x 157.05 um (24132 um2)
+     - Magic layout, CI ae08cb8
+   * - Word row (hawcam_row)
+     - 141.8 x 7.2 um (1021 um2), 16 in the core
      - Magic layout
-   * - 16 word rows
-     - 16 x 1021 um2
-     - drawn row (the core itself is not drawn)
+   * - Search-line driver (sl_driver)
+     - 5.0 x 14.4 um (72 um2), or 7.6 um wide under a cam_xor bit
+     - Magic layout
+   * - Write driver (wr_driver)
+     - 5.0 x 19.6 um (98 um2), or 7.6 um wide
+     - Magic layout
+   * - Decoder and word-line drivers (wl_driver)
+     - 10.86 x 151.2 um (1642 um2)
+     - Magic layout
+   * - Pre-driver (pre_driver)
+     - 26.2 x 7.85 um (206 um2)
+     - Magic layout
    * - Test sequencer (hawcam_test)
      - 4886 um2 of cells (325, no fill) in a core of 11634 um2
      - OpenROAD flow
-   * - Drivers, decoder and pre-driver
-     - not drawn
-     -
 
 Plots
 -----
@@ -498,3 +565,8 @@ Plots
 .. figure:: hawcam_row.png
 
    The drawn word row, 141.8 x 7.2 um.
+
+.. figure:: hawcam_core.png
+
+   The drawn core, 153.66 x 157.05 um: the decoder at the left, the 16 rows, the search-line and
+   write drivers under the bit columns and the pre-driver at the bottom left (``make plots``).

@@ -152,7 +152,7 @@ nodes saved at tt, ss and sf.
      - minor
      - Sixteen extracted rows make the array benches slower than the schematic core.
      - The core benches simulate the extracted row with each device's fingers merged, the
-       search bench runs eight decks of eight keys with the words already in the cells, and the
+       search bench runs four decks of sixteen keys with the words already in the cells, and the
        pattern bench one deck a phase. CI time is measured again on a clean clone.
      - CI time in the README
      - yes
@@ -212,10 +212,14 @@ was eased.
      - minor
      - Only the row is drawn. The drivers, the decoder, the pre-driver and the trunks between them
        are schematic with estimated wires, and there is no outline or abstract of the macro.
-     - Open. The core is drawn, extracted and abstracted as a hard macro in the next piece of
-       work.
-     - none yet
-     - no
+     - Closed by the drawn core. The search-line and write drivers, the decoder and the
+       pre-driver are drawn tiles, and layout/hawcam_core.tcl assembles them with the 16 rows
+       into a 153.66 x 157.05 um macro with its LEF abstract. The main configuration simulates
+       the drawn row, search-line drivers and pre-driver, and the wires between the blocks take
+       the capacitance measured on the extracted core.
+     - signoff/hawcam_core.toml (DRC and LVS of the core and each driver, extraction, the LEF
+       check, ``core_cases`` at tt, ss and ff, ``fault_core_layout``), ``tests/core_wires.test``
+     - yes
    * - R18
      - serious
      - Moving ``nl`` away from ``vg`` alone takes away the push that ``vg`` gives ``nl`` in case 6,
@@ -237,4 +241,32 @@ was eased.
        The sense NMOS sized for mismatch. A wider ``en3`` device gave no gain on the extracted
        row and was not kept.
      - ``delay`` stage times over 20 samples, ``ml_hold`` at five corners
+     - yes
+   * - R20
+     - serious
+     - With an AOI22 chain gate in the ternary cell, both search lines low in a write make every
+       NAND-segment cell conduct, so every word of the ternary core would flag a match in a
+       write.
+     - In the plan: the chain gate is an AO22 on the stores' complement nodes, low whenever
+       both search lines are low. The ternary variant is not built yet.
+     - none yet
+     - no
+   * - R21
+     - serious
+     - A ternary energy limit of 3 pJ with random masks is out of reach, because a masked bit in
+       segment 1 lets about a third of the words pass to segment 2.
+     - In the plan: energy limited at a stated mix of exact and masked entries, random masks
+       reported only. The ternary variant is not built yet.
+     - none yet
+     - no
+   * - R22
+     - serious
+     - Drawing the core and listing every drawn block in the main configuration would take CI
+       past 30 minutes and 200 processor minutes, because every extracted device slows the
+       five-corner array decks.
+     - Only the search path (row, search-line drivers, pre-driver) is listed drawn in the main
+       configuration. The write path is judged drawn by the core's own short row. The search
+       bench runs four decks instead of eight and the configurations run side by side. The CI
+       cost table in the README gives each bench's processor time before and after.
+     - CI_FIGURES
      - yes

@@ -142,15 +142,15 @@ test energy-19 {the search bench's window files read, one group for each supply 
     set benches [file join $scratch benches]
     exec [info nameofexecutable] [file join $root gen bench_search.tcl] $benches
     set window [file join $benches search0.window]
+    set channel [open $window]
+    regexp -line {^window (\S+) (\S+) (\d+)$} [read $channel] -> t0 t1 count
+    close $channel
     set rows {}
-    foreach t {0 100e-9 200e-9} {
+    foreach t [list 0 [expr {$t1 / 2}] [expr {$t1 + 20e-9}]] {
         lappend rows [list $t -1e-3 1.2 -2e-4 1.2 -1e-4 1.2 -5e-5 1.2]
     }
     set data [table search0.txt {time i(vdd_row) v(vdd_row) i(vdd_sl) v(vdd_sl) i(vdd_wr) v(vdd_wr) i(vdd_pre) v(vdd_pre)} $rows]
     lassign [measure energy.tcl $data $window] status output
-    set channel [open $window]
-    regexp -line {^window (\S+) (\S+) (\d+)$} [read $channel] -> t0 t1 count
-    close $channel
     set seconds [expr {($t1 - $t0) / $count * 1e12}]
     list $status {*}[lmap value [group_figures $output] current {1e-3 2e-4 1e-4 5e-5} {
         near $value [expr {$current * 1.2 * $seconds}] 1e-3

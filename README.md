@@ -11,28 +11,39 @@ discharges its final match line. The technique follows "Design of Multi-Segment 
 Addressable Memory in High Performance FinFET Technology" (Indian Journal of Science and
 Technology), section 3 and its Table 1 of the eight segment cases.
 
-The word row (hawcam_row) is drawn in Magic, DRC clean and LVS matched, and its extracted
-netlist stands for every row in the row and array benches. The drivers and the core around the
-rows are transistor schematics with estimated feed wires. A real-number SystemVerilog model of
-the core, calibrated at each corner from the row and driver benches, runs the long random-key
-records. The test sequencer (hawcam_test) is synthesisable SystemVerilog on sg13g2_stdcell,
-checked around the model in Icarus, placed and routed by the stock OpenROAD flow, and run on the
-transistor core in ngspice co-simulation. doc/datasheet.rst gives the macro's figures for
-integration.
+The whole core (hawcam_core) is drawn in Magic, DRC clean and LVS matched, and handed over as a
+hard macro with a LEF abstract. The word row, the search-line drivers and the pre-driver, which
+make up the search path, are extracted and simulated drawn in every row and array bench. The
+write and word-line drivers stay schematics there, and their drawn form is judged by the drawn
+core's own bench. The wires between the blocks take the capacitance measured on the extracted
+core. A real-number SystemVerilog model of the core, calibrated at each corner from the row and
+driver benches, runs the long random-key records. The test sequencer (hawcam_test) is
+synthesisable SystemVerilog on sg13g2_stdcell, checked around the model in Icarus, placed and
+routed by the stock OpenROAD flow, and run on the transistor core in ngspice co-simulation.
+doc/datasheet.rst gives the macro's figures for integration.
+
+The diagram names the view in which each block is simulated by the main configuration
+(signoff/hawcam.toml). Every block is drawn, and the drawn core is simulated whole, extracted,
+by its own configuration (signoff/hawcam_core.toml).
 
 ```
- key[15:0] ──►┌────────────┐ sl/slb[15:0] ┌───────────────────────────────────────┐
- t_key ──────►│ sl_driver  ├─────────────►│ 16 x hawcam_row (drawn, extracted)    │
-              └────────────┘              │ 4 cam_xnor │ 10 cam_xor │ 2 cam_xnor  │
- we,wr_addr ─►┌────────────┐ wl[15:0]     │  seg_ctrl (m1, nl, replica, en3)      │
- t_we,t_addr─►│ wl_driver  ├─────────────►│  ml_sense (keeper, sense, flag latch) ├──► match[15:0]
-              └────────────┘              │                                       │
- wr_data ────►┌────────────┐ bl/blb[15:0] │                                       │
- t_data ─────►│ wr_driver  ├─────────────►│                                       │
-              └────────────┘              └───────────────────────────────────────┘
- pre ────────►┌────────────┐ lat, evl, pch_n to every row, we_sel to the drivers
- test_sel ───►│ pre_driver │
-              └────────────┘
+ key[15:0] ──►┌──────────────┐ sl/slb[15:0] ┌───────────────────────────────────────┐
+ t_key ──────►│ sl_driver    ├─────────────►│ 16 x hawcam_row (extracted)           │
+              │ (extracted)  │              │ 4 cam_xnor │ 10 cam_xor │ 2 cam_xnor  │
+              └──────────────┘              │  seg_ctrl (m1, nl, replica, en3)      │
+ we,wr_addr ─►┌──────────────┐ wl[15:0]     │  ml_sense (keeper, sense, flag latch) ├──► match[15:0]
+ t_we,t_addr─►│ wl_driver    ├─────────────►│                                       │
+              │ (schematic)  │              │                                       │
+              └──────────────┘              │                                       │
+ wr_data ────►┌──────────────┐ bl/blb[15:0] │                                       │
+ t_data ─────►│ wr_driver    ├─────────────►│                                       │
+              │ (schematic)  │              └───────────────────────────────────────┘
+              └──────────────┘
+ pre ────────►┌──────────────┐ lat, evl, pch_n to every row, we_sel to the drivers
+ test_sel ───►│ pre_driver   │
+              │ (extracted)  │
+              └──────────────┘
+ wires between the blocks: measured on the extracted core
 ```
 
 ## Ports of hawcam_core
@@ -114,6 +125,85 @@ from the CI run named below). doc/hawcam_row.png shows the whole row and
 doc/hawcam_row_detail.png bits 3 to 5 with the controller, both made by `make plots` from the
 built GDS.
 
+## The drawn core
+
+layout/hawcam_core.tcl draws the core by placing the tiles and drawing the straight runs
+between them. The 16 rows are stacked at 7.2 um, the odd ones mirrored so that neighbours share
+their rails. Under each bit column sits a search-line driver and, under that, a write driver, each
+at the width of its bit. The decoder stands 1 um left of the array with one word-line slice a row
+and its predecode below, and the pre-driver sits under the drivers of bits 0 to 3 and the
+controller's column. In core coordinates, with the array's lower left corner at 0 0:
+
+| block | x (um) | y (um) | tile size (um) |
+|---|---|---|---|
+| 16 word rows | 0 to 141.8 | 0 to 115.2 | 141.8 x 7.2 each |
+| sl_driver, one a bit | under the bit | -14.4 to 0 | 5.0 or 7.6 x 14.4 |
+| wr_driver, one a bit | under the bit | -34.0 to -14.4 | 5.0 or 7.6 x 19.6 |
+| wl_driver (16 slices and the predecode) | -11.86 to -1.0 | -36.0 to 115.2 | 10.86 x 151.2 |
+| pre_driver | 0 to 26.2 | -41.85 to -34.0 | 26.2 x 7.85 |
+| macro outline | -11.86 to 141.8 | -41.85 to 115.2 | 153.66 x 157.05 (24132 um2) |
+
+Each tile is one Magic script under layout/, drawn on the row's frame conventions with Metal2
+and below. The driver tiles under a cam_xor bit are the same devices as under a cam_xnor bit, on
+a 7.6 um frame with their search-line outputs moved to that bit's columns. The write driver needs
+three rows of the frame at the 5.0 um pitch, so it is 19.6 um tall.
+
+| run | layer | what it carries |
+|---|---|---|
+| bit lines through the search-line driver | Metal2 | each write driver's bl and blb up to the array |
+| per-bit inputs from the bottom edge | Metal4 | key, t_key, wr_data and t_data of each bit, each to its driver's pad |
+| buses along the drivers | Metal3 | test_sel and we_sel to every driver, evl to every write driver and, over the predecode, to the decoder |
+| controller's column | Metal2 | evl and pch_n straight up from the pre-driver to the controller's trunks in every row, test_sel, we_sel and lat up to their buses and trunk |
+| trunks under bits 4 to 15 | Metal3 | lat, evl and pch_n to the sense column, then up its lat line and its evl and pch_n trunks |
+| word lines | Metal3 | across the 1 um gap from each decoder slice to its row's track |
+| match flags | Metal3 | from each sense tile to the right edge |
+| supply straps | Metal4 | vss and vdd_row over bits 1, 6, 11 and 2, 7, 12 on every shared rail, and vdd_sl, vdd_wr and vss in the replica's and the sense tile's columns under the array |
+| pre-driver supply | Metal3 | vdd_pre over the pre-driver's rail at the bottom edge |
+
+The kit's KLayout deck finds no error in the core or in any driver alone, and netgen matches the
+core with the whole schematic (build/hawcam_core_schematic.spice, written by gen/core.tcl without
+wires). Magic writes the abstract (`lef write -hide`, build/layout/hawcam_core.lef) with every
+port on its metal and the rest as obstruction, and the sign-off tool's LEF check accepts it.
+
+| pins | edge | layer |
+|---|---|---|
+| key[i], t_key[i], wr_data[i], t_data[i] | bottom, under bit i at 1.0, 1.7, 3.6 and 4.3 um from its left edge | Metal4 |
+| pre, we, t_we, test_sel | bottom, at x 7.72, 4.15, 5.61 and 0.60 um | Metal2 |
+| wr_addr[3:0], t_addr[3:0] | left | Metal2 |
+| match[15:0] | right, at each row's sense tile | Metal3 |
+| vdd_row, vss | straps over the array | Metal4 |
+| vdd_sl, vdd_wr, vss | straps under the array | Metal4 |
+| vdd_pre | strap at the bottom edge | Metal3 |
+
+The main configuration lists hawcam_row, sl_driver and pre_driver with their layouts, so every
+bench simulates them extracted, with each device's fingers merged. The core netlist
+(build/hawcam_core.spice) stays the level above and takes on each net between the blocks the
+wiring capacitance of the extracted core, less what the extracted row, search-line driver and
+pre-driver already carry on their own ports (meas/core_wires.tcl, build/core_wires.txt, made by
+`make netlists`). The row benches load their pre-driver and search lines with the same wires.
+Before the core was drawn these wires were estimated at 0.2 fF/um:
+
+| net | estimated (fF) | measured (fF) | where the wire runs |
+|---|---|---|---|
+| evl | 28.0 | 62.9 | controller's column, trunk to the sense column, and the bus to the 16 write drivers and the decoder |
+| pch_n | 28.0 | 17.5 | controller's column and trunk |
+| lat | 24.0 | 16.8 | controller's column and trunk |
+| we_sel, test_sel | none | 59.0, 79.7 | buses along the drivers |
+| sl, slb (each bit) | 2.0 | 0.54 to 0.82, 0 to 0.18 | the driver abuts the array |
+| bl, blb (each bit) | 2.0 | 4.9 to 6.3 | through the search-line driver |
+| wl (each row) | 1.0 | 2.5 to 3.0 | decoder slice and the gap |
+| key, t_key, wr_data, t_data | none | 2.5 to 4.4 | Metal4 from the bottom edge |
+
+The write path's evl bus is most of evl's wire, and the delay did not grow with it (see Results).
+The core's own configuration (signoff/hawcam_core.toml, kind analog, with its own limits at the
+tt, ss and ff corners of the locked file) runs DRC and LVS of the core and of each driver alone,
+extracts the core flat, checks the abstract, and runs `core_cases` on the extracted core with
+each device's fingers merged: word 7 and then word 8 written back to back, each over its
+complement, and four searches, two of which find one of them between two words in case 6, so
+that coupling between neighbouring rows acts on the matching word, and two of which find those
+neighbours themselves, which shows that the cells held what the deck set. Its figure is the count
+of wrong flags at the three corners. doc/hawcam_core.png shows the drawn core (`make plots`).
+
 ## Real-number model
 
 model/hawcam_core.sv models hawcam_core with the core's own ports. It holds the 16 words and, at
@@ -147,17 +237,18 @@ The model books no energy for a flag that falls (0.018 pJ a flag at tt), and it 
 flag that was already high the same rise delay as one that was low (0.7628 against 0.7639 ns at
 tt). Both were measured in the calibration at commit b3b3b8f and left out.
 
-The figures below come from the clean-clone CI run at commit dece9b3. The rise and fall delays
-are the calibrated ones, from the `pre` pin to the match pin with 15 fF, at each corner's own
-supply and temperature. The transistor search energy at tt is 2.58 pJ (`search`, 64 keys).
+The figures below come from CI ae08cb8, with the drawn and extracted search-line drivers and
+pre-driver and the wires measured on the extracted core. The rise and fall delays are the
+calibrated ones, from the `pre` pin to the match pin with 15 fF, at each corner's own supply and
+temperature. The transistor search energy at tt is 2.584 pJ (`search`, 64 keys).
 
 | corner | one row's load on lat, evl, pch_n (fF) | flag rise (ns) | flag fall (ns) | delay error | model energy per search | model power at 50 M searches/s |
 |---|---|---|---|---|---|---|
-| tt | 6.62, 11.21, 9.52 | 0.780 | 0.495 | 6.69 % | 2.59 pJ | 129.4 uW |
-| ss | 6.06, 10.56, 9.14 | 1.315 | 0.825 | 4.13 % | 2.47 pJ | 123.4 uW |
-| ff | 6.82, 11.82, 9.72 | 0.577 | 0.328 | 4.11 % | 3.23 pJ | 161.6 uW |
-| sf | 6.70, 10.77, 9.48 | 1.036 | 0.604 | 4.09 % | 2.20 pJ | 109.9 uW |
-| fs | 7.14, 11.59, 9.48 | 0.679 | 0.441 | 5.62 % | 3.28 pJ | 163.9 uW |
+| tt | 6.62, 11.21, 9.52 | 0.778 | 0.482 | 5.77 % | 2.63 pJ | 131.7 uW |
+| ss | 6.06, 10.56, 9.14 | 1.305 | 0.799 | 3.50 % | 2.50 pJ | 125.2 uW |
+| ff | 6.82, 11.82, 9.72 | 0.568 | 0.315 | 5.36 % | 3.25 pJ | 162.3 uW |
+| sf | 6.70, 10.77, 9.48 | 1.028 | 0.585 | 4.46 % | 2.23 pJ | 111.6 uW |
+| fs | 7.14, 11.59, 9.48 | 0.672 | 0.427 | 5.58 % | 3.26 pJ | 163.2 uW |
 
 The worst error is always a rise, because the rise delay of a row depends a little on the state
 its match line was left in by the previous search (0.754 to 0.780 ns at tt at commit b3b3b8f),
@@ -240,36 +331,42 @@ every own value and every flipped bit, and passes on a clean core.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit dece9b3, with
-`signoff run signoff/hawcam.toml` and `signoff run signoff/hawcam_row.toml`, both with the verdict
-SIGNOFF PASS. The clean-clone CI runs at commits 3f9ae6a and 9172314 gave every figure of both
-the same. The rows that the specification sets on the extracted row simulate the drawn row,
-extracted by Magic with capacitance only and with each device's fingers merged into one. The
-array rows simulate 16 such rows with the schematic drivers. The worst value over the corners,
-temperatures and mismatch samples of each row is given.
+Every figure below comes from the clean-clone CI run of `make check` at commit ae08cb8 (CI
+ae08cb8), in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and
+signoff/hawcam_core.toml all ended with SIGNOFF PASS. The rows that the specification sets on
+the extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
+device's fingers merged into one, with the drawn and extracted search-line drivers and
+pre-driver. The array rows simulate 16 such rows with those drivers, the schematic write and
+word-line drivers and the wires measured on the extracted core. The core's own row simulates the
+whole drawn core, extracted flat. The worst value over the corners, temperatures and mismatch
+samples of each row is given.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
 | wrong flags over the eight segment cases (row, 5 corners) | at most 0 | 0 | every corner | extracted row |
 | same, the row's own configuration (tt, ss, ff) | at most 0 | 0 | every corner | extracted row |
-| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.381 ns | ss, -20 C (1.338 ns at 85 C) | extracted row with schematic drivers |
-| same delay, stretch | at most 0.8 ns | 1.381 ns, missed | ss, -20 C | extracted row with schematic drivers |
-| same delay at ss, 1.08 V, -20 C in every one of 20 mismatch samples (project's own, `delay_slow_mismatch`) | at most 1.5 ns | 1.402 ns | sample 18 | extracted row with schematic drivers |
-| same, worst sample (project's aim) | at most 1.4 ns | 1.402 ns, missed | sample 18 | extracted row with schematic drivers |
-| same, without mismatch (project's aim) | at most 1.3 ns | 1.381 ns, missed | ss, -20 C | extracted row with schematic drivers |
-| lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.840 V, missed | ss, -20 C | extracted row with schematic drivers |
-| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.023 V | ff, sample 14 | extracted row |
-| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.241 V | sf | extracted row |
-| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.037 V | | extracted row |
-| wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, schematic drivers |
-| same, every corner | at most 0 | 0 | every corner | 16 extracted rows, schematic drivers |
+| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.370 ns | ss, -20 C (1.328 ns at 85 C) | extracted row with extracted drivers |
+| same delay, stretch | at most 0.8 ns | 1.370 ns, missed | ss, -20 C | extracted row with extracted drivers |
+| same delay at ss, 1.08 V, -20 C in every one of 20 mismatch samples (project's own, `delay_slow_mismatch`) | at most 1.5 ns | 1.401 ns | sample 4 | extracted row with extracted drivers |
+| same, worst sample (project's aim) | at most 1.4 ns | 1.401 ns, missed | sample 4 | extracted row with extracted drivers |
+| same, without mismatch (project's aim) | at most 1.3 ns | 1.370 ns, missed | ss, -20 C | extracted row with extracted drivers |
+| lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.840 V, missed | ss, -20 C | extracted row with extracted drivers |
+| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.022 V | ff, sample 12 | extracted row with extracted pre-driver |
+| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.244 V | sf, sample 7 | extracted row with extracted pre-driver |
+| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.037 V | sample 1 | extracted row with extracted pre-driver |
+| wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, drivers as the diagram names them |
+| same, every corner | at most 0 | 0 | every corner | 16 extracted rows, drivers as the diagram names them |
 | hold noise margin at 1.08 V (5 corners, 20 samples) | at least 180 mV | 387 mV | ff, sample 12 | schematic cell |
-| search energy, 64 random keys against random data | at most 3 pJ | 2.581 pJ | tt | 16 extracted rows, schematic drivers |
-| same, project's aim | at most 2.0 pJ | 2.581 pJ, missed | tt | 16 extracted rows, schematic drivers |
-| same, stretch | at most 1.5 pJ | 2.581 pJ, missed | tt | 16 extracted rows, schematic drivers |
-| total power with leakage at 50 M searches/s | at most 300 uW | 129.1 uW | tt | 16 extracted rows, schematic drivers |
+| search energy, 64 random keys against random data | at most 3 pJ | 2.584 pJ | tt | 16 extracted rows, drivers as the diagram names them |
+| same, project's aim | at most 2.0 pJ | 2.584 pJ, missed | tt | same |
+| same, stretch | at most 1.5 pJ | 2.584 pJ, missed | tt | same |
+| total power with leakage at 50 M searches/s | at most 300 uW | 129.2 uW | tt | same |
 | drawn row DRC errors and LVS | 0 and a match | 0 and a match | | drawn row |
-| model search delay against the transistors (5 corners) | at most 15 % | 6.69 % | tt | model against 16 extracted rows |
+| drawn core DRC errors and LVS, and each driver alone | 0 and a match | 0 and a match | | drawn core and drivers |
+| drawn core's abstract against its layout (LEF check) | accepted | accepted | | LEF written by Magic |
+| wrong flags of two back-to-back writes and four searches among case 6 neighbours (project's own, `core_cases`, tt, ss, ff) | at most 0 | 0 | every corner | extracted drawn core |
+| core area and wiring (reported) | | 24132 um2, 5351 fF | | drawn core |
+| model search delay against the transistors (5 corners) | at most 15 % | 5.77 % | tt | model against 16 extracted rows |
 | failed checks of the test-mode bench | 0 | 0 | | sequencer RTL around the model |
 | unknown test-mode outputs after reset | 0 | 0 | | sequencer RTL |
 | routing and DRC violations of the sequencer | 0 | 0 | | routed sequencer |
@@ -278,13 +375,23 @@ temperatures and mismatch samples of each row is given.
 | wrong flags of the self-test on transistors (project's own, 5 corners) | 0 | 0 | every corner | sequencer with 16 extracted rows |
 | word latched by the self-test with a broken cell (project's own, tt) | word 6 | word 6 | tt | sequencer with 16 extracted rows |
 
+The delay at ss, 1.08 V, -20 C was 1.381 ns nominal and 1.402 ns in the worst sample on the
+schematic drivers with estimated wires (CI dece9b3). On the drawn search-line drivers and
+pre-driver with the measured wires it is 1.370 and 1.401 ns, so drawing the core took no delay:
+`evl` rises 14 ps sooner (0.153 against 0.167 ns), because the drawn pre-driver's shared
+diffusions carry less junction than the schematic's contacted default, although its measured wire
+(62.9 fF) is more than twice the estimate. The row benches load the pre-driver with the other
+rows and this wire, but not with the write path's 23 um of gate on `evl` (16 write drivers and
+the decoder's `en_n` gate). With 25 fF more on `evl` the nominal delay was 1.376 ns (one ngspice
+run of the delay deck of CI ae08cb8 at ss, -20 C outside signoff, not kept).
+
 The stretch rows and the project's aims gate nothing. signoff/pending holds no row and no part
 of the design.
 
 `ml_hold` also prints the highest level of nl at the moment en3 crosses half supply in every
 case 6 search, where nl must already have turned the match-line stack's nl device off. Over the
-20 samples of the same run it is 0.209 V at tt, 0.188 V at ss, 0.222 V at ff, 0.241 V at sf and
-0.179 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
+20 samples of the same run it is 0.209 V at tt, 0.192 V at ss, 0.223 V at ff, 0.244 V at sf and
+0.175 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
 drain voltage, from a DC sweep of the device alone at 85 C, run once in ngspice outside the
 benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row `race` holds it to 0.30 V,
 50 mV under the lowest of them, and reads it from the same runs.
@@ -293,42 +400,45 @@ benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row `race` holds
 
 The delay bench prints the time of each stage from the falling edge of `pre`, at the 50 % crossing
 of each node, and the lowest nl of the matching word before its flag rises. At ss, 1.08 V and
--20 C, on the extracted row with its schematic drivers, in the same CI run:
+-20 C, on the extracted row with its extracted search-line drivers and pre-driver, in the same
+CI run:
 
 | stage | node and edge | nominal (ns) | 20 samples (ns) | sigma (ps) |
 |---|---|---|---|---|
-| pre-driver | evl rises | 0.167 | 0.165 to 0.170 | 1.4 |
-| segment 1 | m1 falls | 0.361 | 0.356 to 0.370 | 3.8 |
-| segment 2, replica and en3 detector | en3 rises | 0.986 | 0.958 to 1.009 | 14.7 |
-| match line | ml falls | 1.169 | 1.134 to 1.193 | 16.2 |
-| sense, flag latch and output | match rises | 1.381 | 1.346 to 1.402 | 15.5 |
-| lowest nl before the flag | | 0.840 V | 0.838 to 0.876 V | 12 mV |
+| pre-driver | evl rises | 0.153 | 0.152 to 0.157 | 1.4 |
+| segment 1 | m1 falls | 0.350 | 0.346 to 0.380 | 7.4 |
+| segment 2, replica and en3 detector | en3 rises | 0.975 | 0.950 to 0.998 | 13.8 |
+| match line | ml falls | 1.158 | 1.127 to 1.186 | 16.4 |
+| sense, flag latch and output | match rises | 1.370 | 1.338 to 1.401 | 16.7 |
+| lowest nl before the flag | | 0.840 V | 0.837 to 0.870 V | 9 mV |
 
-Before nl left Metal3 the same bench gave 1.462 ns nominal and 1.398 to 1.533 ns over the 20
+With the schematic drivers and estimated wires the same bench gave 0.167, 0.361, 0.986, 1.169
+and 1.381 ns nominal and 1.346 to 1.402 ns over the samples (CI dece9b3). Before nl left Metal3 the same bench gave 1.462 ns nominal and 1.398 to 1.533 ns over the 20
 samples (sigma 35 ps), with nl down to 0.71 V (`signoff sim` on the row of commit e2ac891, not
 kept). Most of the spread is now in the replica and the en3 detector, which wait for rep to
 fall near 0.3 V. nl still falls by 0.24 V in a matching word. The rest of its coupling to vg and
 to the segment 2 stack nodes lies inside the cam_xor tiles. The aims of 1.30 ns nominal and
-1.40 ns in the worst sample are missed by 81 and 2 ps. A chain device of 2 um in cam_xnor
+1.40 ns in the worst sample are missed by 70 and 1 ps. A chain device of 2 um in cam_xnor
 brought the nominal delay to 1.245 ns but raised the search energy to 2.73 pJ, and was not kept
 (see doc/failures.rst).
 
 The search bench feeds four groups of the core from supplies of their own and prints each
-group's energy per search, on 16 extracted rows with the schematic drivers, in the same CI run at
-tt:
+group's energy per search, in the same CI run at tt:
 
 | group | energy (pJ) |
 |---|---|
-| 16 word rows | 0.812 |
-| search-line drivers | 0.696 |
+| 16 word rows | 0.810 |
+| search-line drivers | 0.701 |
 | write drivers, decoder and word-line drivers | 0.002 |
 | pre-driver with the lat, evl and pch_n loads of every row | 1.072 |
-| total | 2.581 |
+| total | 2.584 |
 
-The pre-driver's group holds the control nets, which switch in every row at every search, and is
-the largest. Its evl pull-down was halved to 4 um, which took 0.03 pJ off the total.
+With the schematic drivers and estimated wires the groups were 0.812, 0.696, 0.002 and
+1.072 pJ (2.581 pJ, CI dece9b3, in eight decks). The pre-driver's group holds the control nets,
+which switch in every row at every search, and is the largest. Its evl pull-down was halved to
+4 um, which took 0.03 pJ off the total.
 
-The search bench starts its eight decks with the 16 words already in the cells and does not
+The search bench starts its four decks with the 16 words already in the cells and does not
 count the first search of each deck, which starts from rest. The writes are shown by `pattern`,
 which writes the checkerboard and its inverse into the extracted array at every corner.
 
@@ -366,8 +476,9 @@ The project needs the SG13G2 PDK (under `PDK_ROOT`), xschem, ngspice with its XS
 and the Icarus link (ivlng), Magic, Icarus Verilog, Yosys, OpenROAD and KLayout with the stock
 OpenROAD-flow-scripts (under `FLOW_HOME`), Tcl 8.6 and the `signoff` command, which is the
 project's sign-off and runs the kit's KLayout DRC deck and netgen for LVS itself. `signoff run
-signoff/hawcam.toml` judges every row of the specification and `signoff run
-signoff/hawcam_row.toml` the drawn row alone. Only a run whose last line is `SIGNOFF PASS` is
+signoff/hawcam.toml` judges every row of the specification, `signoff run
+signoff/hawcam_row.toml` the drawn row alone and `signoff run signoff/hawcam_core.toml` the drawn
+core with its drivers and its abstract. Only a run whose last line is `SIGNOFF PASS` is
 signed off. A last line of `SIGNOFF OPEN` means that every failed item stands in
 signoff/pending, which CI prints. The layout pictures need KLayout's Python module (the
 interpreter in `PYTHON_EXE`), because KLayout takes no Tcl, and the datasheet's plots need
@@ -382,8 +493,10 @@ with an array element and `$countones` of a 16-bit `a & ~b` wrong, and the model
 
 ```
 make demo            # the whole core at tt writing and searching the checkerboard (about 8 minutes)
-make layout          # the drawn row's GDS in build/layout
-make plots           # the layout pictures in doc/ from that GDS
+make layout          # the drawn row, the drawn core, each driver and the core's LEF in build/layout
+make extracted       # the drawn blocks extracted, as the benches simulate them
+make netlists        # the schematics and the core netlist with its measured wires
+make plots           # the layout pictures in doc/ from those GDS files
 make crossings       # each block's shortest bench at the crossings, outside CI
 make selftest        # the whole test sequence on the transistor core at tt, outside CI (30 minutes)
 make delay-sweep     # case 8 delay at every corner and three temperatures, for the datasheet
@@ -400,14 +513,14 @@ make check           # netlists, layout and benches, signoff run on each configu
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, one block a file |
-| layout/ | Magic scripts of the row's tiles and of the row |
+| layout/ | Magic scripts of the row's tiles, the row, the drivers' tiles and the core's assembly |
 | rtl/ | the test sequencer, synthesisable SystemVerilog |
 | model/ | the real-number model of the core and its testbench |
 | tb/ | the sequencer's testbench and its co-simulation wrapper |
 | flow/ | the OpenROAD flow's design configuration, constraints and hooks |
 | gen/ | Tcl generators of the row, array, drivers, core and bench decks, and the command benches, which start their decks side by side through gen/launch.tcl (`HAWCAM_DECKS=N` caps the decks that run at once on a shared machine) |
-| meas/ | measurement scripts (flags, delay, lowest match line, noise margin, energy, model calibration and error, flow figures) |
-| signoff/ | the two configurations, the specification's limits, the drawn row's own limits and the pending list |
+| meas/ | measurement scripts (flags, delay, lowest match line, noise margin, energy, model calibration and error, flow figures, the core's wires) |
+| signoff/ | the three configurations, the specification's limits, the drawn row's and the drawn core's own limits and the pending list |
 | tests/ | tcltest tests, their cases, and the planted faults |
 | doc/ | the datasheet, the design review table, the design failures, the plots and their scripts |
 
@@ -416,46 +529,62 @@ make check           # netlists, layout and benches, signoff run on each configu
 | fault | configuration | patch | caught by |
 |---|---|---|---|
 | the two segment 3 cells take their search lines crossed, in the netlist and the layout's labels alike | hawcam | tests/faults/crossed_search_lines.patch | word_cases |
-| the output PMOS of the evl driver is 3.2 um wide instead of 32 um, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.766 ns at ss and -20 C, against 1.381 ns without it) |
+| the output PMOS of the evl driver is 3.2 um wide instead of 32 um in the schematic and the drawn tile alike, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.841 ns at ss and -20 C, against 1.370 ns without it) |
 | the sequencer loads fail_addr at every failing search, not only at the first | hawcam | tests/faults/last_failure_latched.patch | logic_bench (126 failed checks) |
 | the Via1 that takes t1 off the chain pad between bits 14 and 15 is left out | hawcam_row | tests/faults/dropped_t1_via.patch | LVS |
+| the core passes only bl up through the search-line drivers, so every column's blb is open between its write driver and the array | hawcam_core | tests/faults/core_blb_open.patch | LVS |
 
-All four were caught in the CI run at commit dece9b3, which gave the figures in brackets.
+All five were caught in CI ae08cb8, which gave the figures in brackets. The crossed search lines
+are rebuilt into the row alone, because the drawn core joins its columns by metal and its own
+comparison would refuse the patched schematic before any bench ran.
 
 ## Simulation cost
 
-| run | wall time | processor time |
-|---|---|---|
-| `.ci/run` on 8 cores (whole `make check`) at 9172314 | 28.1 min | 209.5 min |
-| the same at 3f9ae6a, with the same benches | 25.8 min | 192.6 min |
-| the same at dece9b3, before the delay deck was cut at 4 ns after its timed edge | 28.3 min | 211.8 min |
-| the same at b3b3b8f, before the 20 delay samples at ss and -20 C | 22.9 min | 172.4 min |
-| `.ci/run` at cef612d, before the model, the sequencer and the self-test | 19.4 min | 123.4 min |
-| the same at 719bae5, with the 20 runs of `ml_hold_cold` | 26.3 min | 175.8 min |
-| one pattern bench (two decks of 18 cycles side by side) in the CI run at 3f9ae6a | 720 to 749 s | 49.2 min for all ten decks |
-| the search bench (eight decks of nine searches side by side) in the same run | 627 s | 29.8 min |
-| one selftest run (18 cycles of 9.2 ns after the release) in the same run | 335 to 364 s | |
-| one model bench (four decks) in the same run | 147 to 361 s | 15.1 min for all five |
-| one delay run (22 in all, 20 of them mismatch samples) in the same run | 17 to 26 s | |
-| one ml_hold run (120 in all) in the same run | 20 to 37 s | |
-| the flow bench in the CI run at b3b3b8f | 80 s | |
-| one selftest run at tt alone (`signoff sim`) | | 5.3 min |
-| one model bench at tt alone (`signoff sim`) | 2 min | 2.7 min |
-| `make selftest` (130 cycles at tt) at b3b3b8f, beside the crossings | 32.5 min | |
+The CI cost of each bench, before the core was drawn and after. The command benches' figures
+are the processor time of their ngspice decks (the shell's `times` after each deck). The plain
+decks' figures are the sum of each run's wall time, from the first to the last file of its
+folder, which includes time spent waiting for a core while the machine is oversubscribed, so they
+overstate the processor time. The totals are those of `make check` (user and system time of
+`/usr/bin/time`).
 
-The CI times are those of `make check` in the runs named (1546.5 s wall, 11500.2 s user and
-54.8 s system at 3f9ae6a). The 20 delay samples of `delay_slow_mismatch` took CI to 211.8
-processor minutes at dece9b3, over the 200 allowed. The delay deck now ends 4 ns after its timed
-edge, with the same figures. That saves about a sixth of each delay run, less than the 19 minutes
-between the two CI runs, whose pattern decks also took 49.2 against 57.3 processor minutes on
-the same netlists. The next clean-clone run, at 9172314 with the same benches and the same
-figures, took 209.5 processor minutes (pattern 52.9, search 32.1, model 16.3). CI time on this
-machine varies by some 10 % from run to run, and the check does not hold the budget of 200
-processor minutes in every run. The array decks must get cheaper before anything is added. In the CI run at 719bae5 the five pattern decks passed the 15 minutes allowed for one
-run, so the pattern bench runs its two phases as two decks side by side, each on one thread in
-its own folder, as the search bench runs its eight. The long command benches come first in
-signoff/hawcam.toml, so that they start early and the many short row runs fill the cores at the
-end. The extracted row has 348 devices, one a finger, against 215 in the schematic, and the
-pattern deck at tt took 17.5 processor minutes on that netlist against 6.8 on the schematic core
-(one `signoff sim` run before commit 653e16f, not kept). Merged back to 211 devices a row, the
-core decks run about a quarter faster. A 2-core machine needs about 1.5 hours for the whole check.
+| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI FINAL_COMMIT (min) |
+|---|---|---|---|---|
+| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | FINAL_MLHOLD |
+| pattern | 10 decks | 50.4 | 57.9 | FINAL_PATTERN |
+| selftest and selftest_fault | 6 | 37.7 | 41.8 | FINAL_SELFTEST |
+| search | 8 decks, then 4 | 32.2 | 27.6 | FINAL_SEARCH |
+| model | 20 decks | 15.6 | 18.5 | FINAL_MODEL |
+| delay | 22 | 10.0 | 10.1 | FINAL_DELAY |
+| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | FINAL_SMALL |
+| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | FINAL_ROW |
+| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | FINAL_CORE |
+| whole `make check`, processor time | | 200.5 | 227.1 | FINAL_TOTAL |
+| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | FINAL_WALL |
+
+CI ebba3a1 is a clean-clone run of the commit before the core was drawn, made to measure the
+benches first (1610.0 s wall, 11970.6 s user and 56.8 s system). The core adds its own
+configuration (DRC, LVS and extraction of the core and of each driver, the LEF check, `core_cases`
+at three corners and its fault), the drawn search-line drivers and pre-driver in every bench, and
+the extraction of the core in the build. Against that, the search bench runs four decks of 16
+keys instead of eight of eight, which saves four uncounted opening searches, the faults of the
+main configuration rebuild only what their patch touches, and the three configurations run side
+by side, so that the short ones fill the cores that the main one leaves idle at its end.
+
+The same decks take very different processor time from run to run on this machine: the ten
+pattern decks took 48.1 minutes in a clean-clone run at af6e1e3 (whose flow bench failed on
+make's job server, since fixed) and 57.9 minutes at ae08cb8, with the same netlists. The check
+does not hold 200 processor minutes and 30 minutes of wall time in every run. FINAL_VERDICT
+
+Cheaper decks were tried and not kept, because each moved a figure that the bench reads: the
+delay deck without its opening write (12 ps less delay, see doc/failures.rst), the delay deck at
+a 25 ps maximum step (half the time, 5.5 ps more delay), ml_hold at a 500 ps maximum step (11 %
+less time, the race 6 mV higher), and a charge tolerance ten times the default (a quarter fewer
+iterations in a pattern deck, the race 6 mV higher in ml_hold). A longer maximum step in the
+pattern decks saved 2 % of their time. Each was one ngspice run of a deck of CI ae08cb8 or of
+an earlier `signoff sim`, outside signoff, not kept.
+
+The long command benches come first in signoff/hawcam.toml, so that they start early and the
+many short row runs fill the cores at the end. Each command bench runs its decks side by side,
+each on one thread in its own folder. The core decks simulate the extracted rows with each
+device's fingers merged, 211 devices a row against 348 in Magic's netlist, which makes them about
+a quarter faster. A 2-core machine needs about 2 hours for the whole check.

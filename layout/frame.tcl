@@ -60,6 +60,20 @@ proc frame::rails {width {well 1}} {
     rect m1 0 [expr {$top - 0.6}] $width $top
 }
 
+# the same rails for a row mirrored in y whose bottom edge is at base: vdd below, vss above
+proc frame::flipped_rails {width base} {
+    variable height
+    variable nwell_bottom
+    set top [expr {$base + $height}]
+    rect nwell 0 $base $width [expr {$top - $nwell_bottom}]
+    rect nsd 0.3 [expr {$base + 0.24}] [expr {$width - 0.3}] [expr {$base + 0.54}]
+    rect nsc 0.37 [expr {$base + 0.31}] [expr {$width - 0.37}] [expr {$base + 0.47}]
+    rect m1 0 $base $width [expr {$base + 0.6}]
+    rect m1 0 [expr {$top - 0.6}] $width $top
+    rect ptap 0.3 [expr {$top - 0.54}] [expr {$width - 0.3}] [expr {$top - 0.24}]
+    rect ptapc 0.37 [expr {$top - 0.47}] [expr {$width - 0.37}] [expr {$top - 0.31}]
+}
+
 # a port, or with port 0 a probe label, on a shape painted in the current cell
 proc frame::port_label {net shape {port 1}} {
     lassign $shape layer x1 y1 x2 y2

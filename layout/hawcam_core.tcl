@@ -269,9 +269,8 @@ foreach net {pre we t_we test_sel} {
     port_label $net [list $layer $x1 $bottom $x2 [expr {$bottom + 0.5}]]
 }
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts "hawcam_core: [format %.2f [expr {($x2 - $x1) / 200.0}]] um x [format %.2f [expr {($y2 - $y1) / 200.0}]] um"
+set left [expr {$decoder_x - $wl_driver_tile::width}]
+puts "hawcam_core: [format %.2f [expr {$right - $left}]] um x [format %.2f [expr {$top - $bottom}]] um"
 
 gds write hawcam_core
 lef write hawcam_core -hide

@@ -31,15 +31,8 @@ proc sl_driver_tile::via {x y} {
 
 # the frame row at the bottom and the same mirrored above it, sharing the vdd rail
 proc sl_driver_tile::rails {width} {
-    variable height
     frame::rails $width
-    rect nwell 0 7.2 $width 10.5
-    rect nsd 0.3 7.44 [expr {$width - 0.3}] 7.74
-    rect nsc 0.37 7.51 [expr {$width - 0.37}] 7.67
-    rect m1 0 7.2 $width 7.8
-    rect m1 0 13.8 $width $height
-    rect ptap 0.3 13.86 [expr {$width - 0.3}] 14.16
-    rect ptapc 0.37 13.93 [expr {$width - 0.37}] 14.09
+    frame::flipped_rails $width 7.2
 }
 
 proc sl_driver_tile::draw {{width 5.0}} {

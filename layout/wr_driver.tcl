@@ -34,13 +34,8 @@ proc wr_driver_tile::via {x y} {
 proc wr_driver_tile::rails {width} {
     variable height
     frame::rails $width
-    rect nwell 0 7.2 $width 10.5
-    rect nsd 0.3 7.44 [expr {$width - 0.3}] 7.74
-    rect nsc 0.37 7.51 [expr {$width - 0.37}] 7.67
-    rect m1 0 7.2 $width 7.8
-    rect m1 0 13.8 $width 15.0
-    rect ptap 0.3 13.86 [expr {$width - 0.3}] 14.16
-    rect ptapc 0.37 13.93 [expr {$width - 0.37}] 14.09
+    frame::flipped_rails $width 7.2
+    rect m1 0 14.4 $width 15.0
     rect nwell 0 16.8 $width 18.8
     rect nsd 0.3 18.25 [expr {$width - 0.3}] 18.55
     rect nsc 0.37 18.32 [expr {$width - 0.37}] 18.48

@@ -547,20 +547,20 @@ Plots
 .. figure:: delay_corners.png
 
    Delay from the ``pre`` pin to the match pin of a case 8 search at 1.08 V, extracted row with
-   its drivers, over the corners and temperature (``make delay-sweep`` at commit 68021bc).
+   its extracted drivers, over the corners and temperature (``make delay-sweep`` at commit e521acd).
 
 .. figure:: match_line.png
 
    Match line, NOR line, ``en3`` and flag of the extracted row at tt in a case 6 search (segment 2
-   mismatched, the match line holds) and a case 8 search (CI run at commit dece9b3, ``word_cases`` at tt).
+   mismatched, the match line holds) and a case 8 search (CI run at commit e521acd, ``word_cases`` at tt).
 
 .. figure:: butterfly.png
 
-   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit dece9b3, ``snm``).
+   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit e521acd, ``snm``).
 
 .. figure:: model_energy.png
 
-   Energy of each of 4096 random-key searches on the model at tt (CI run at commit dece9b3, ``model``).
+   Energy of each of 4096 random-key searches on the model at tt (CI run at commit e521acd, ``model``).
 
 .. figure:: hawcam_row.png
 

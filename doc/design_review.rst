@@ -267,6 +267,8 @@ was eased.
      - Only the search path (row, search-line drivers, pre-driver) is listed drawn in the main
        configuration. The write path is judged drawn by the core's own short row. The search
        bench runs four decks instead of eight and the configurations run side by side. The CI
-       cost table in the README gives each bench's processor time before and after.
-     - CI_FIGURES
+       cost table in the README gives each bench's processor time before and after. Open: the
+       processor time is still over its budget.
+     - Not held: CI e521acd took 224.1 processor minutes and 29.4 minutes of wall time on 8
+       cores, over the 200 processor minutes allowed (README, Simulation cost)
      - yes

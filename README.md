@@ -333,7 +333,8 @@ every own value and every flipped bit, and passes on a clean core.
 
 Every figure below comes from the clean-clone CI run of `make check` at commit ae08cb8 (CI
 ae08cb8), in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and
-signoff/hawcam_core.toml all ended with SIGNOFF PASS. The rows that the specification sets on
+signoff/hawcam_core.toml all ended with SIGNOFF PASS. The clean-clone run at commit e521acd
+gave every figure the same. The rows that the specification sets on
 the extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
 device's fingers merged into one, with the drawn and extracted search-line drivers and
 pre-driver. The array rows simulate 16 such rows with those drivers, the schematic write and
@@ -446,29 +447,33 @@ which writes the checkerboard and its inverse into the extracted array at every 
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of the
 specification's supply and temperature ranges that the locked corners do not take, with each
-row's own mismatch samples. The core has no resistor or capacitor of its own, only estimated
-wire loads, so there is no crossing of passives against transistors. The figures below come from
-`make crossings` at commit 68021bc, on the extracted row with the pre-driver at its measured
-load. The replica race is run there over 20 samples at ff and at sf, 1.32 V and 85 C, where the
-en3 detector fires earliest.
+row's own mismatch samples. The core has no resistor or capacitor of its own, only wires, so
+there is no crossing of passives against transistors. The figures below come from `make
+crossings` run on commit e521acd with the drawn core's bench added to gen/crossings.tcl, on the
+extracted row with the extracted search-line drivers and
+pre-driver and the wires measured on the drawn core. The replica race is run there over 20
+samples at ff and at sf, 1.32 V and 85 C, where the en3 detector fires earliest. The drawn
+core's own bench, `core_cases`, runs at the fast and hot crossing. It could not run at the sf
+crossing, because the core's configuration has no sf corner (the sign-off tool stopped there),
+and the script now runs it at the ff crossing only.
 
-| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises (20 samples) | delay (nominal, 20 samples) | pattern wrong flags | self-test wrong flags |
-|---|---|---|---|---|---|---|---|---|
-| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.037 V | 0.161 V | 1.381 ns, 1.346 to 1.402 ns | | |
-| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.023 V | 0.222 V | 0.865 ns, 0.847 to 0.880 ns | 0 | 0 |
-| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.251 V | 0.286 V | 0.704 ns, 0.691 to 0.714 ns | | |
-| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.030 V | 0.158 V | 1.065 ns, 1.046 to 1.085 ns | | |
-| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.249 V | 0.255 V | | | |
-| sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 |
+| crossing | process, supply, temperature | hold noise margin (20 samples) | word_cases wrong flags | lowest ml (20 samples) | highest nl when en3 rises (20 samples) | delay (nominal, 20 samples) | pattern wrong flags | self-test wrong flags | drawn core's wrong flags |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss, 1.08 V, -20 C | 459 mV | 0 | 1.037 V | 0.161 V | 1.370 ns, 1.338 to 1.401 ns | | | |
+| fast and hot at low supply | ff, 1.08 V, 85 C | 387 mV | 0 | 1.022 V | 0.223 V | 0.855 ns, 0.838 to 0.883 ns | 0 | 0 | 0 |
+| sf at the high and hot ends | sf, 1.32 V, 85 C | 489 mV | 0 | 1.251 V | 0.290 V | 0.696 ns, 0.685 to 0.708 ns | | | |
+| fs at the low and cold ends | fs, 1.08 V, -20 C | 425 mV | 0 | 1.031 V | 0.160 V | 1.054 ns, 1.037 to 1.074 ns | | | |
+| fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.249 V | 0.255 V | | | | |
+| sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 | not run |
 
-Every row held at every crossing. nl stays at least 95 mV under the nl device's threshold at ff,
-1.32 V and 85 C (0.35 V), and 150 mV under it at sf there (0.44 V). Before the en3 detector was
-made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings` at commit
-b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its 20 samples
-with a time step too small at the `pre` pin (commit cef612d). The row benches shunt every node
-with 1 Tohm since, and the case stands as the row `ml_hold_cold` of signoff/hawcam.toml. The whole
-of `make crossings` took 38 minutes of wall time on 8 cores, beside `make delay-sweep`. Its processor
-time was not measured.
+Every row held at every crossing that ran. nl stays at least 95 mV under the nl device's
+threshold at ff, 1.32 V and 85 C (0.35 V), and 150 mV under it at sf there (0.44 V). Before the
+en3 detector was made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings`
+at commit b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its
+20 samples with a time step too small at the `pre` pin (commit cef612d). The row benches shunt
+every node with 1 Tohm since, and the case stands as the row `ml_hold_cold` of
+signoff/hawcam.toml. The whole of `make crossings` took 31 minutes of wall time on 8 cores. Its
+processor time was not measured.
 
 ## Tools
 
@@ -547,19 +552,19 @@ folder, which includes time spent waiting for a core while the machine is oversu
 overstate the processor time. The totals are those of `make check` (user and system time of
 `/usr/bin/time`).
 
-| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI FINAL_COMMIT (min) |
+| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI e521acd (min) |
 |---|---|---|---|---|
-| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | FINAL_MLHOLD |
-| pattern | 10 decks | 50.4 | 57.9 | FINAL_PATTERN |
-| selftest and selftest_fault | 6 | 37.7 | 41.8 | FINAL_SELFTEST |
-| search | 8 decks, then 4 | 32.2 | 27.6 | FINAL_SEARCH |
-| model | 20 decks | 15.6 | 18.5 | FINAL_MODEL |
-| delay | 22 | 10.0 | 10.1 | FINAL_DELAY |
-| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | FINAL_SMALL |
-| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | FINAL_ROW |
-| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | FINAL_CORE |
-| whole `make check`, processor time | | 200.5 | 227.1 | FINAL_TOTAL |
-| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | FINAL_WALL |
+| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | 62.7 |
+| pattern | 10 decks | 50.4 | 57.9 | 56.7 |
+| selftest and selftest_fault | 6 | 37.7 | 41.8 | 44.9 |
+| search | 8 decks, then 4 | 32.2 | 27.6 | 25.6 |
+| model | 20 decks | 15.6 | 18.5 | 17.3 |
+| delay | 22 | 10.0 | 10.1 | 11.7 |
+| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | 4.9 |
+| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | 1.7 |
+| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | 13.1 |
+| whole `make check`, processor time | | 200.5 | 227.1 | 224.1 |
+| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | 29.4 |
 
 CI ebba3a1 is a clean-clone run of the commit before the core was drawn, made to measure the
 benches first (1610.0 s wall, 11970.6 s user and 56.8 s system). The core adds its own
@@ -573,7 +578,19 @@ by side, so that the short ones fill the cores that the main one leaves idle at 
 The same decks take very different processor time from run to run on this machine: the ten
 pattern decks took 48.1 minutes in a clean-clone run at af6e1e3 (whose flow bench failed on
 make's job server, since fixed) and 57.9 minutes at ae08cb8, with the same netlists. The check
-does not hold 200 processor minutes and 30 minutes of wall time in every run. FINAL_VERDICT
+does not hold 200 processor minutes and 30 minutes of wall time in every run.
+
+CI e521acd is the clean-clone run of the last commit that changes what CI runs (1765.7 s wall,
+13387.3 s user and 60.3 s system), green, with the three configurations SIGNOFF PASS and every
+figure the same as in CI ae08cb8. It took 224.1 processor minutes, over the 200 allowed, and
+29.4 minutes of wall time, under 30. The budget of 200 processor minutes is not held with the
+drawn core. The core's own configuration adds about 15 minutes (its `core_cases` runs take
+13.1 minutes of wall time summed over the three corners), and the benches that both runs share
+took 11 to 19 % more processor time than in CI ebba3a1 (pattern 56.7 against 50.4 minutes),
+although the two pattern decks at tt, run alone on the drawn drivers, took 259 and 273 s
+against 287 s before (`signoff sim`, not kept). The three configurations running side by side
+may account for part of it, and that was not measured apart. No row was eased to fit the
+budget.
 
 Cheaper decks were tried and not kept, because each moved a figure that the bench reads: the
 delay deck without its opening write (12 ps less delay, see doc/failures.rst), the delay deck at

@@ -29,6 +29,7 @@ set timed [stim::schedule $cycles]
 
 set lines [deck::head "hawcam drawn core, neighbours of a matching word in case 6" build/hawcam_core_schematic.spice]
 lappend lines {*}[deck::core_lines $timed $words {} 1]
-lappend lines {*}[deck::tail [deck::stop_time $timed] [concat vdd [deck::bus match 16]] core_cases.txt]
+lappend lines {*}[deck::tail [deck::stop_time $timed] [concat vdd [deck::bus match 16]] core_cases.txt 500p {} \
+    $deck::core_options]
 deck::write $outdir/core_cases.sp $lines
 spicelib::write $outdir/core_cases.expect [deck::expect_text $timed 16 [deck::match_columns] $words]

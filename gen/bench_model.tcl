@@ -57,6 +57,15 @@ proc model_bench::current_column {block} {
     return "i([lindex [dict get $supplies $block] 0])"
 }
 
+# the pins' sources, counted with the block that each drives
+proc model_bench::pin_columns {} {
+    set search {}
+    foreach net [deck::bus key 16] {
+        lappend search i(v$net) v(${net}_src)
+    }
+    return [dict create control_pins {i(vpre) v(pre_src) i(vwe) v(we_src)} search_pins $search]
+}
+
 proc model_bench::current_columns {blocks} {
     set columns [dict create]
     foreach block $blocks {
@@ -349,6 +358,9 @@ proc model_bench::drivers_deck {includes drivers_netlist loads} {
     lappend lines {*}[feed_lines [concat lat evl pch_n we_sel test_sel [column_nets] [deck::bus wl 16]]]
 
     set saves [list vdd pre vcontrol#branch vsearch#branch vwrite#branch vword#branch]
+    foreach net [concat pre we [deck::bus key 16]] {
+        lappend saves ${net}_src v$net#branch
+    }
     lappend lines {*}[deck::tail [stop_time $timed] $saves model_drivers.txt $max_step {} $deck::row_options]
     return [join $lines \n]
 }
@@ -360,7 +372,8 @@ proc model_bench::core_deck {includes} {
     set lines [deck::head "hawcam core, short search run against the model" $includes]
     lappend lines {*}[deck::core_lines $timed [core_words]]
     set saves [concat vdd pre [deck::bus match 16] $deck::start_node]
-    lappend lines {*}[deck::tail [core_stop $timed] $saves model_core.txt $max_step $deck::start_node]
+    lappend lines {*}[deck::tail [core_stop $timed] $saves model_core.txt $max_step $deck::start_node \
+        $deck::core_options]
     return [join $lines \n]
 }
 

@@ -34,7 +34,7 @@ foreach phase {0 1} {
     set lines [deck::head "hawcam core, $title written and searched" $deck::core_includes]
     lappend lines {*}[deck::core_lines $timed $before]
     lappend lines {*}[deck::tail [deck::stop_time $timed] [concat vdd [deck::bus match 16] $deck::start_node] \
-        $name.txt 500p $deck::start_node]
+        $name.txt 500p $deck::start_node $deck::core_options]
     deck::write $outdir/$name.sp $lines
     spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $before]
     spicelib::write $outdir/$name.start [deck::start_text $before]

@@ -22,10 +22,19 @@ for {set k 0} {$k < 64} {incr k} {
 # each supply group of the core on a source of its own, with the flags read against the row supply
 set supplies [dict values $deck::core_supplies]
 set saves [concat $supplies [lmap net $supplies {string cat $net #branch}]]
-set groups "groups [join [dict keys $deck::core_supplies]]\n"
+set groups "groups [join [dict keys $deck::core_supplies]] pins\n"
 dict for {group net} $deck::core_supplies {
     append groups "group $group i($net) v($net)\n"
 }
+
+# The pins group is what the input sources deliver, their series resistance included, as the
+# logic that drives the macro would pay it. The test inputs are tied to ground and draw nothing.
+set pins {}
+foreach net [deck::driven_pins] {
+    lappend saves ${net}_src v$net#branch
+    lappend pins i(v$net) v(${net}_src)
+}
+append groups "group pins [join $pins]\n"
 
 set parts 4
 set per_part [expr {[llength $keys] / $parts}]
@@ -44,7 +53,7 @@ for {set part 0} {$part < $parts} {incr part} {
         $deck::core_includes $supplies]
     lappend lines {*}[deck::core_lines $timed $words $supplies]
     lappend lines {*}[deck::tail [deck::stop_time $timed] [concat $saves [deck::bus match 16] \
-        $deck::start_node] $name.txt 500p $deck::start_node]
+        $deck::start_node] $name.txt 500p $deck::start_node $deck::core_options]
     deck::write $outdir/$name.sp $lines
     spicelib::write $outdir/$name.expect [deck::expect_text $timed 16 [deck::match_columns] $words \
         [dict get $deck::core_supplies row]]

@@ -28,6 +28,11 @@ namespace eval deck {
     # step too small at the pre pin in one mismatch sample of 20.
     variable row_options {rshunt=1e12}
 
+    # The core's operating point never converges by plain Newton steps from the .ic start, and the
+    # 100 that ngspice tries first took about a tenth of a core deck's analysis before its gmin
+    # stepping. The result is the same (byte-identical records of a pattern deck at tt).
+    variable core_options {noopiter}
+
     # supply pins of the core by group, in pin order
     variable core_supplies {row vdd_row sl vdd_sl wr vdd_wr pre vdd_pre}
 
@@ -165,7 +170,11 @@ proc deck::head {title includes {supplies vdd}} {
 # integration is used because the trapezoidal rule stopped the search decks with a time step
 # too small.
 proc deck::tail {stop_ns saves datafile {max_step 500p} {checks {}} {options {}}} {
-    set lines [list "" ".control" "save [join $saves]" "option klu" "option method=gear"]
+    set lines [list "" ".control"]
+    for {set i 0} {$i < [llength $saves]} {incr i 8} {
+        lappend lines "save [join [lrange $saves $i [expr {$i + 7}]]]"
+    }
+    lappend lines "option klu" "option method=gear"
     foreach option $options {
         lappend lines "option $option"
     }
@@ -257,6 +266,11 @@ proc deck::core_ports {{supplies {}}} {
 # the whole core from its pins, with the test inputs tied inactive; the cells start at 0, or
 # holding the given words. The store nodes are named as in the 16 extracted rows, or as in the
 # flat extraction of the drawn core (xrow7_xbit0_d).
+# the functional inputs that core_lines drives, each from a source of its own
+proc deck::driven_pins {} {
+    return [concat pre we [bus wr_addr 4] [bus wr_data 16] [bus key 16]]
+}
+
 proc deck::core_lines {timed {stored {}} {supplies {}} {flat 0}} {
     variable match_load_fF
     variable is_write

@@ -14,6 +14,7 @@ source [file join $root gen launch.tcl]
 
 set random_searches 4096
 set random_seed 20261222
+set repeated_searches 64
 
 proc fail {message} {
     puts stderr "run_model.tcl: $message"
@@ -106,7 +107,7 @@ if {[catch {
     set row [calibration::row_figures [file join $dir row model_row.txt] [model_bench::row_schedule] \
         [model_bench::current_column row] $deck::short_precharge_ns]
     set drivers [calibration::drivers_figures [file join $dir drivers model_drivers.txt] \
-        [model_bench::drivers_cycles] [model_bench::current_columns {control search write word}] \
+        [model_bench::drivers_cycles] [dict merge [model_bench::current_columns {control search write word}] [model_bench::pin_columns]] \
         $deck::short_precharge_ns]
     set parameters [calibration::parameters $row $drivers $env(SIGNOFF_VDD)]
     set flags [calibration::flag_delays $parameters]
@@ -151,14 +152,17 @@ puts $output
 # random searches on the model, with the energy of each for the datasheet
 set energy_record [file join $dir model_energy.txt]
 set output [run_vvp $image [list +hawcam_params=$params +hawcam_searches=$random_searches \
-    +hawcam_seed=$random_seed +hawcam_energy=$energy_record]]
-foreach name {searches search_energy_total_pj search_cycle_ns} {
+    +hawcam_seed=$random_seed +hawcam_energy=$energy_record +hawcam_repeat=$repeated_searches]]
+foreach name {searches search_energy_total_pj search_cycle_ns repeat_searches repeat_energy_pj} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> figure($name)] || ![wave::is_number $figure($name)]} {
         fail "the random model run printed no $name:\n$output"
     }
 }
 if {$figure(searches) != $random_searches} {
     fail "the random model run counted $figure(searches) searches of $random_searches"
+}
+if {$figure(repeat_searches) != $repeated_searches} {
+    fail "the repeated key was counted in $figure(repeat_searches) searches of $repeated_searches"
 }
 
 # each record line is rounded to 1e-6 pJ
@@ -172,4 +176,5 @@ if {abs($recorded - $figure(search_energy_total_pj)) > 1e-6 * ($random_searches 
 set energy [expr {$figure(search_energy_total_pj) / $figure(searches)}]
 puts [format "energy_pj = %.4f" $energy]
 puts [format "power_uw = %.3f" [expr {$energy / $figure(search_cycle_ns) * 1e3}]]
+puts [format "repeat_energy_pj = %.4f" $figure(repeat_energy_pj)]
 puts [format "model bench: %.1f s of wall time" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -188,7 +188,8 @@ proc selftest::deck_lines {mode timed includes core} {
     }
     # An A device makes ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubled
     # the time steps. xtrtol keeps the time-step control of the other core benches.
-    set tail [deck::tail [stop_time $timed] $saves selftest.txt 500p $start_checks]
+    set tail [deck::tail [stop_time $timed] $saves selftest.txt 500p $start_checks \
+        $deck::core_options]
     set control [lsearch -exact $tail .control]
     return [concat $lines [linsert $tail [expr {$control + 1}] "set xtrtol=7"]]
 }

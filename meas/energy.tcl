@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 # A window file names the supply groups in order on a groups line, and gives a group line for each
-# name with its current and supply columns.
+# name with one or more pairs of current and supply columns, whose power adds up.
 proc read_window {path} {
     set names {}
     set declared 0
@@ -31,14 +31,14 @@ proc read_window {path} {
                 set declared 1
             }
             group {
-                if {[llength $arguments] != 3} {
-                    error "$path: line $number: group takes a name, a current column and a supply column"
+                set pairs [lassign $arguments name]
+                if {![llength $pairs] || [llength $pairs] % 2} {
+                    error "$path: line $number: group takes a name and pairs of a current column and a supply column"
                 }
-                lassign $arguments name current_column supply_column
                 if {[dict exists $columns $name]} {
                     error "$path: line $number: group $name is given twice"
                 }
-                dict set columns $name [list $number $current_column $supply_column]
+                dict set columns $name [list $number $pairs]
             }
             window {
                 if {[llength $arguments] != 3} {
@@ -71,7 +71,7 @@ proc read_window {path} {
         if {![dict exists $columns $name]} {
             error "$path: no group line for $name"
         }
-        lappend groups [list $name {*}[lrange [dict get $columns $name] 1 2]]
+        lappend groups [list $name [lindex [dict get $columns $name] 1]]
     }
     return [list $groups $window]
 }
@@ -87,10 +87,14 @@ proc record_energy {data_path window_path} {
     set times [wave::scale $table]
     set energies {}
     foreach group $groups {
-        lassign $group name current supply
-        set power {}
-        foreach i [wave::column $table $current] v [wave::column $table $supply] {
-            lappend power [expr {-$i * $v}]
+        lassign $group name pairs
+        set power [lrepeat [llength $times] 0.0]
+        foreach {current supply} $pairs {
+            set sum {}
+            foreach p $power i [wave::column $table $current] v [wave::column $table $supply] {
+                lappend sum [expr {$p - $i * $v}]
+            }
+            set power $sum
         }
         lappend energies $name [wave::integral $times $power $t0 $t1]
     }

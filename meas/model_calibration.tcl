@@ -24,11 +24,20 @@ proc calibration::half_supply {table} {
 }
 
 # energy (J) that a supply delivers over a window, with the sign ngspice gives a source current
+# a current column against v(vdd), or pairs of a current and a voltage column whose power adds up
 proc calibration::window_energy {table current t0 t1} {
+    set pairs [expr {[llength $current] == 1 ? [list $current v(vdd)] : $current}]
+    if {[llength $pairs] % 2} {
+        error "current columns '$current' are not pairs of a current and a voltage"
+    }
     set times [wave::scale $table]
-    set power {}
-    foreach i [wave::column $table $current] v [wave::column $table v(vdd)] {
-        lappend power [expr {-$i * $v}]
+    set power [lrepeat [llength $times] 0.0]
+    foreach {column supply} $pairs {
+        set sum {}
+        foreach p $power i [wave::column $table $column] v [wave::column $table $supply] {
+            lappend sum [expr {$p - $i * $v}]
+        }
+        set power $sum
     }
     return [wave::integral $times $power $t0 $t1]
 }
@@ -201,6 +210,15 @@ proc calibration::drivers_figures {path cycles currents precharge_ns} {
         dict set figures leakage_${block}_w [leakage $table [dict get $currents $block]]
     }
 
+    # the input pins, where given, count with the block that they drive
+    set pins {}
+    foreach {pin block} {control_pins control search_pins search} {
+        if {[dict exists $currents $pin]} {
+            lappend pins $pin $block
+            dict set figures leakage_${pin}_w [leakage $table [dict get $currents $pin]]
+        }
+    }
+
     set steady {}
     set still {}
     set toggled {}
@@ -208,9 +226,12 @@ proc calibration::drivers_figures {path cycles currents precharge_ns} {
         set cycle [lindex $cycles $k]
         lassign [window $cycle $precharge_ns] t0 t1
         set energy {}
-        foreach block $blocks {
+        foreach block [concat $blocks [dict keys $pins]] {
             dict set energy $block [expr {([window_energy $table [dict get $currents $block] $t0 $t1] \
                 - [dict get $figures leakage_${block}_w] * ($t1 - $t0)) * 1e12}]
+        }
+        foreach {pin block} $pins {
+            dict set energy $block [expr {[dict get $energy $block] + [dict get $energy $pin]}]
         }
         lappend steady [expr {[dict get $energy control] + [dict get $energy write] + [dict get $energy word]}]
 
@@ -247,8 +268,10 @@ proc calibration::parameters {row drivers vdd} {
     lappend values search_line_pj [dict get $drivers search_line_pj]
     lappend values control_pj [dict get $drivers control_pj]
     set leakage [expr {16 * [dict get $row leakage_row_w]}]
-    foreach block {control search write word} {
-        set leakage [expr {$leakage + [dict get $drivers leakage_${block}_w]}]
+    foreach block {control search write word control_pins search_pins} {
+        if {[dict exists $drivers leakage_${block}_w]} {
+            set leakage [expr {$leakage + [dict get $drivers leakage_${block}_w]}]
+        }
     }
     lappend values leakage_uw [expr {$leakage * 1e6}]
 

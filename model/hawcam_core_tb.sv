@@ -137,20 +137,24 @@ module hawcam_core_tb;
 
     // random words written, then random keys searched; $random needs a static seed in Icarus
     integer seed = 1;
+    localparam int repeat_word = 5;
 
     // energy record, "index energy_pj" a search
     task automatic run_random(integer count);
-        real    start_pj;
-        integer start_searches, energies;
-        string  energy_path;
+        real         start_pj;
+        integer      start_searches, energies, repeats;
+        string       energy_path;
+        logic [15:0] words [16];
         void'($value$plusargs("hawcam_seed=%d", seed));
         if (!$value$plusargs("hawcam_energy=%s", energy_path))
             $fatal(1, "hawcam_core_tb: no energy record given (+hawcam_energy=FILE)");
         energies = $fopen(energy_path, "w");
         if (energies == 0)
             $fatal(1, "hawcam_core_tb: cannot write %s", energy_path);
-        for (int w = 0; w < 16; w++)
-            cycle(1'b1, w, $random(seed));
+        for (int w = 0; w < 16; w++) begin
+            words[w] = $random(seed);
+            cycle(1'b1, w, words[w]);
+        end
         start_pj = hawcam_core.energy_total_pj;
         start_searches = hawcam_core.searches;
         for (int k = 1; k <= count; k++) begin
@@ -165,6 +169,20 @@ module hawcam_core_tb;
         $display("searches = %0d", hawcam_core.searches - start_searches);
         $display("search_energy_total_pj = %.6f", hawcam_core.energy_total_pj - start_pj);
         $display("search_cycle_ns = %.3f", cycle_ns);
+
+        // one stored address searched again and again, as between frames, after one search
+        // that brings its lines up
+        if ($value$plusargs("hawcam_repeat=%d", repeats) && repeats > 0) begin
+            cycle(1'b0, 4'h0, words[repeat_word]);
+            start_pj = hawcam_core.energy_total_pj;
+            start_searches = hawcam_core.searches;
+            for (int k = 0; k < repeats; k++)
+                cycle(1'b0, 4'h0, words[repeat_word]);
+            pre = 1'b1;
+            #(hold_ns);
+            $display("repeat_searches = %0d", hawcam_core.searches - start_searches);
+            $display("repeat_energy_pj = %.6f", (hawcam_core.energy_total_pj - start_pj) / repeats);
+        end
     endtask
 
     // a pin sequence with its record, or random searches

@@ -138,23 +138,63 @@ test energy-18 {a current line of one supply fails} -body {
     list $status [figure $output energy_pj]
 } -result {1 {}}
 
-test energy-19 {the search bench's window files read, one group for each supply of the core} -body {
+test energy-19 {the search bench's window files read, a group for each supply of the core and one for the pins} -body {
     set benches [file join $scratch benches]
     exec [info nameofexecutable] [file join $root gen bench_search.tcl] $benches
     set window [file join $benches search0.window]
     set channel [open $window]
     regexp -line {^window (\S+) (\S+) (\d+)$} [read $channel] -> t0 t1 count
     close $channel
+    set names {time i(vdd_row) v(vdd_row) i(vdd_sl) v(vdd_sl) i(vdd_wr) v(vdd_wr) i(vdd_pre) v(vdd_pre)}
+    set pins [list pre we {*}[lmap i {0 1 2 3} {string cat wr_addr $i}]]
+    for {set i 0} {$i < 16} {incr i} {
+        lappend pins wr_data$i key$i
+    }
+    foreach net $pins {
+        lappend names i(v$net) v(${net}_src)
+    }
     set rows {}
     foreach t [list 0 [expr {$t1 / 2}] [expr {$t1 + 20e-9}]] {
-        lappend rows [list $t -1e-3 1.2 -2e-4 1.2 -1e-4 1.2 -5e-5 1.2]
+        lappend rows [concat $t -1e-3 1.2 -2e-4 1.2 -1e-4 1.2 -5e-5 1.2 [lrepeat [llength $pins] -1e-6 1.2]]
     }
-    set data [table search0.txt {time i(vdd_row) v(vdd_row) i(vdd_sl) v(vdd_sl) i(vdd_wr) v(vdd_wr) i(vdd_pre) v(vdd_pre)} $rows]
+    set data [table search0.txt $names $rows]
     lassign [measure energy.tcl $data $window] status output
     set seconds [expr {($t1 - $t0) / $count * 1e12}]
-    list $status {*}[lmap value [group_figures $output] current {1e-3 2e-4 1e-4 5e-5} {
+    list $status {*}[lmap value [concat [group_figures $output] [figure $output energy_pins_pj]] \
+        current [list 1e-3 2e-4 1e-4 5e-5 [expr {38 * 1e-6}]] {
         near $value [expr {$current * 1.2 * $seconds}] 1e-3
     }]
-} -result {0 1 1 1 1}
+} -result {0 1 1 1 1 1}
+
+
+# Two pin sources in one group: a pin at 1.2 V draws a steady 0.1 mA (1.2 pJ over 10 ns) and a
+# pin at 0 V draws 1 mA and costs nothing, beside a supply of 0.5 mA at 1.0 V (5 pJ).
+set pinned [table pinned.txt {time i(vdd) v(vdd) i(vkey0) v(key0_src) i(vpre) v(pre_src)} {
+    {0 -5e-4 1.0 -1e-3 0 -1e-4 1.2}
+    {10e-9 -5e-4 1.0 -1e-3 0 -1e-4 1.2}
+}]
+set pin_lines "groups core pins
+group core i(vdd) v(vdd)
+group pins i(vkey0) v(key0_src) i(vpre) v(pre_src)
+window 0 10n 1
+"
+
+test energy-20 {a group of several sources adds their power} -body {
+    lassign [measure energy.tcl $pinned [text_file pins.txt $pin_lines]] status output
+    list $status [near [figure $output energy_pins_pj] 1.2 1e-3] [near [figure $output energy_core_pj] 5.0 1e-3] \
+        [near [figure $output energy_pj] 6.2 1e-3]
+} -result {0 1 1 1}
+
+test energy-21 {a group with an odd column count fails} -body {
+    set spec [text_file odd_pins.txt [string map {"v(pre_src)" ""} $pin_lines]]
+    lassign [measure energy.tcl $pinned $spec] status output
+    list $status [figure $output energy_pj] [figure $output energy_pins_pj]
+} -result {1 {} {}}
+
+test energy-22 {a pin column missing from the record fails} -body {
+    set spec [text_file lost_pin.txt [string map {"i(vpre)" "i(vwe)"} $pin_lines]]
+    lassign [measure energy.tcl $pinned $spec] status output
+    list $status [figure $output energy_pj]
+} -result {1 {}}
 
 finish

@@ -380,6 +380,49 @@ test drivers-9 {an empty or garbled file fails} -body {
         [catch {calibration::drivers_figures [file join $cases garbled.txt] [drivers_cycles $keys] $blocks 3.0}]
 } -result {1 1}
 
+# The pins beside the four blocks: pre takes 0.04 pJ a cycle at 1.2 V, and key0 stands for all 16
+# key pins, 0.34 and 0.30 pJ in the toggled cycles and 0.02 pJ in the still ones. Its source sits
+# at 0.6 V, so its current pulses carry half those energies.
+proc half_supply {t} {
+    return 0.6
+}
+
+proc pins_record {name} {
+    set columns [list v(vdd) supply]
+    foreach {block base energies} [list control 2e-6 {9.0 1.00 1.04 1.02 1.10} search 3e-6 {9.0 1.30 1.50 0.10 0.14} \
+            write 4e-6 {9.0 0.05 0.05 0.05 0.05} word 5e-6 {9.0 0.03 0.03 0.03 0.03} \
+            pre 1e-7 {9.0 0.04 0.04 0.04 0.04} key0 1e-7 {9.0 0.68 0.60 0.04 0.04}] {
+        set pulses {}
+        set k 0
+        foreach pj $energies {
+            lappend pulses [energy_pulse [expr {8.0 * $k + 3.55}] $pj]
+            incr k
+        }
+        lappend columns i(v$block) [list current $base $pulses]
+    }
+    lappend columns v(pre_src) supply v(key0_src) half_supply
+    record $name 50 $columns
+}
+
+set pinned [pins_record pinned_drivers.txt]
+set pin_blocks [concat $blocks [list control_pins {i(vpre) v(pre_src)} search_pins {i(vkey0) v(key0_src)}]]
+
+test drivers-10 {pins count with the block they drive, each at its own source voltage} -body {
+    set figures [calibration::drivers_figures $pinned [drivers_cycles $keys] $pin_blocks 3.0]
+    list [relative [dict get $figures search_line_pj] 0.09875 1e-5] [relative [dict get $figures control_pj] 1.30 1e-5] \
+        [relative [dict get $figures leakage_control_pins_w] 1.2e-7 1e-6] [relative [dict get $figures leakage_search_pins_w] 0.6e-7 1e-6]
+} -result {1 1 1 1}
+
+test drivers-11 {without pin columns the blocks alone are counted} -body {
+    set figures [calibration::drivers_figures $pinned [drivers_cycles $keys] $blocks 3.0]
+    list [relative [dict get $figures search_line_pj] 0.08 1e-5] [relative [dict get $figures control_pj] 1.24 1e-5] \
+        [dict exists $figures leakage_control_pins_w]
+} -result {1 1 0}
+
+test drivers-12 {a pin block with an unpaired column fails} -body {
+    calibration::drivers_figures $pinned [drivers_cycles $keys] [dict replace $pin_blocks search_pins {i(vkey0) v(key0_src) i(vkey1)}] 3.0
+} -returnCodes error -match glob -result {*not pairs of a current and a voltage*}
+
 # energy over a window: 1 mA on 1.2 V for 2 ns
 set steady [record steady.txt 4 {v(vdd) supply i(vdd) {current 1e-3 {}}}]
 

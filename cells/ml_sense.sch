@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -440 0 0 {name=p1 lab=lat}
 C {ipin.sym} -400 -400 0 0 {name=p2 lab=pch_n}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=evl}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=vg}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=ml}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=t0}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=t1}
@@ -324,7 +324,33 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 440 410 0 1 {name=l93 sig_type=std_logic lab=f3}
-C {lab_pin.sym} 400 440 0 0 {name=l94 sig_type=std_logic lab=evl}
+C {lab_pin.sym} 400 440 0 0 {name=l94 sig_type=std_logic lab=seg1_ok}
 C {lab_pin.sym} 440 470 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 440 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {open in precharge, so t0 and t1 charge without a path to ground} 510 430 0 0 0.2 0.2 {}
+T {bottom of the ml path, held off by seg1_ok in words that failed segment 1} 510 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 660 0 0 {name=Mp_seg1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 630 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 660 0 0 {name=l98 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 440 690 0 1 {name=l99 sig_type=std_logic lab=seg1_ok}
+C {lab_pin.sym} 440 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {quick seg1_ok rise into the footer's 3 um of gate, so t0 and t1 are low well before en3} 510 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 880 0 0 {name=Mn_seg1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 850 0 1 {name=l101 sig_type=std_logic lab=seg1_ok}
+C {lab_pin.sym} 400 880 0 0 {name=l102 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 440 910 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 880 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {small, to load vg little and trip high, early in vg's fall} 510 870 0 0 0.2 0.2 {}

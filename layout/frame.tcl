@@ -24,6 +24,11 @@ namespace eval frame {
     # nl down to half supply in case 8 at ss.
     variable rep_run {5.8 0.3}
 
+    # vg goes on from bit 13 to the sense tile over the vss rail, as t1 holds the vg track's height
+    # from bit 14 on. A Metal5 run at the track's height coupled 0.95 fF more onto nl, and a
+    # matched nl fell 28 mV lower at ss and -20 C.
+    variable vg_run {0.3 0.3}
+
     # Metal1 pads that join neighbours across a tile edge sit in this band
     variable chain_band {1.45 1.75}
 

@@ -141,6 +141,21 @@ foreach {net layer y width} $runs {
     dict set spans $net $common
 }
 
+# vg on from bit 13 to the sense tile's footer inverter, under t1's run
+set vg_y [frame::track_y vg]
+lassign $frame::vg_run low low_width
+set half [expr {$low_width / 2.0}]
+set xs {}
+foreach {name pin} {xbit13 vg xsense vg} {
+    lassign [pin $name $pin] layer x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    rect m3 [expr {$cx - $half}] [expr {$low - $half}] [expr {$cx + $half}] $vg_y
+    lappend xs $cx
+}
+stack [lindex $xs end] $vg_y {via2 m3}
+rect m3 [expr {[lindex $xs 0] - $half}] [expr {$low - $half}] [expr {[lindex $xs end] + $half}] \
+    [expr {$low + $half}]
+
 # evl and pch_n reach the sense tile by Metal4 trunks of its own, which the core joins to the
 # controller's trunks once below the array. A Metal3 line along every row would switch about
 # 60 fF more each cycle in each of the 16 rows.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -440 0 0 {name=p1 lab=lat}
+C {ipin.sym} -400 -440 0 0 {name=p13 lab=evl_b}
 C {ipin.sym} -400 -400 0 0 {name=p2 lab=pch_n}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=vg}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=ml}
@@ -133,35 +133,9 @@ C {lab_pin.sym} 820 440 0 0 {name=l34 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 860 470 0 1 {name=l35 sig_type=std_logic lab=ml}
 C {lab_pin.sym} 860 440 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {holds ml against one leaking stack} 930 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mp_lat
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 0 0 0 {name=l38 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1280 30 0 1 {name=l39 sig_type=std_logic lab=lat_n}
-C {lab_pin.sym} 1280 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {latch clock inverse} 1350 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=Mn_lat
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 190 0 1 {name=l41 sig_type=std_logic lab=lat_n}
-C {lab_pin.sym} 1240 220 0 0 {name=l42 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1280 250 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {latch clock inverse} 1350 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 440 0 0 {name=Mp_set1
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -171,33 +145,20 @@ C {lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1280 470 0 1 {name=l47 sig_type=std_logic lab=set_p}
 C {lab_pin.sym} 1280 440 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {clocked input, fast flag_n fall} 1350 430 0 0 0.2 0.2 {}
+T {flag_n rise off the delay path: small, to load sense and evl_b little} 1350 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 660 0 0 {name=Mp_set2
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 630 0 1 {name=l49 sig_type=std_logic lab=set_p}
-C {lab_pin.sym} 1240 660 0 0 {name=l50 sig_type=std_logic lab=lat_n}
+C {lab_pin.sym} 1240 660 0 0 {name=l50 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 1280 690 0 1 {name=l51 sig_type=std_logic lab=flag_n}
 C {lab_pin.sym} 1280 660 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {clocked input, fast flag_n fall} 1350 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 880 0 0 {name=Mn_set2
-l=0.13u
-w=2.4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 850 0 1 {name=l53 sig_type=std_logic lab=flag_n}
-C {lab_pin.sym} 1240 880 0 0 {name=l54 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 1280 910 0 1 {name=l55 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 1280 880 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {clocked input, fast flag_n fall} 1350 870 0 0 0.2 0.2 {}
+T {clock of the latch on evl_b, small, to load evl_b little} 1350 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=Mn_set1
 l=0.13u
 w=2.4u
@@ -206,11 +167,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1070 0 1 {name=l57 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} 1280 1070 0 1 {name=l57 sig_type=std_logic lab=flag_n}
 C {lab_pin.sym} 1240 1100 0 0 {name=l58 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1280 1130 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1100 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {clocked input, fast flag_n fall} 1350 1090 0 0 0.2 0.2 {}
+T {no clock on the pull-down: sense rises only while en3, and so evl, is high; 2.4 um for a fast flag_n fall} 1350 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mp_flag
 l=0.13u
 w=0.3u
@@ -247,22 +208,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l70 sig_type=std_logic lab=flag}
-C {lab_pin.sym} 2120 30 0 1 {name=l71 sig_type=std_logic lab=hold_p}
+C {lab_pin.sym} 2120 30 0 1 {name=l71 sig_type=std_logic lab=flag_n}
 C {lab_pin.sym} 2120 0 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {feedback, off while open} 2190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mp_hold2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 190 0 1 {name=l73 sig_type=std_logic lab=hold_p}
-C {lab_pin.sym} 2080 220 0 0 {name=l74 sig_type=std_logic lab=lat}
-C {lab_pin.sym} 2120 250 0 1 {name=l75 sig_type=std_logic lab=flag_n}
-C {lab_pin.sym} 2120 220 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {feedback, off while open} 2190 210 0 0 0.2 0.2 {}
+T {keeper, no clock: Mn_set1 overrides it 8 to 1 in width} 2190 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_hold2
 l=0.13u
 w=0.15u
@@ -272,7 +220,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 410 0 1 {name=l77 sig_type=std_logic lab=flag_n}
-C {lab_pin.sym} 2080 440 0 0 {name=l78 sig_type=std_logic lab=lat_n}
+C {lab_pin.sym} 2080 440 0 0 {name=l78 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 2120 470 0 1 {name=l79 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 2120 440 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {feedback, off while open} 2190 430 0 0 0.2 0.2 {}

@@ -8,7 +8,6 @@ C {ipin.sym} 0 0 0 0 {name=p1 lab=pre}
 C {ipin.sym} 0 60 0 0 {name=p2 lab=we}
 C {ipin.sym} 0 120 0 0 {name=p3 lab=t_we}
 C {ipin.sym} 0 180 0 0 {name=p4 lab=test_sel}
-C {opin.sym} 0 240 0 0 {name=p5 lab=lat}
 C {opin.sym} 0 300 0 0 {name=p6 lab=evl}
 C {opin.sym} 0 360 0 0 {name=p7 lab=pch_n}
 C {opin.sym} 0 420 0 0 {name=p8 lab=we_sel}
@@ -53,7 +52,7 @@ C {lab_pin.sym} 370 190 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 220 0 0 {name=l10 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 370 250 0 1 {name=l11 sig_type=std_logic lab=pre_l}
 C {lab_pin.sym} 370 220 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {lat branch} 520 210 0 0 0.2 0.2 {}
+T {interlock branch} 520 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 350 0 0 {name=M4
 l=0.13u
 w=1u
@@ -67,7 +66,7 @@ C {lab_pin.sym} 330 350 0 0 {name=l14 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 370 380 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 350 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {p twice n} 520 340 0 0 0.2 0.2 {}
-T {lat} 1070 -160 0 0 0.3 0.3 {}
+T {interlock} 1070 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -40 0 0 {name=M5
 l=0.13u
 w=4u
@@ -78,9 +77,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1170 -70 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1130 -40 0 0 {name=l18 sig_type=std_logic lab=pre_l}
-C {lab_pin.sym} 1170 -10 0 1 {name=l19 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1170 -10 0 1 {name=l19 sig_type=std_logic lab=interlock}
 C {lab_pin.sym} 1170 -40 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {60 fF} 1320 -50 0 0 0.2 0.2 {}
+T {drives the M9 and M12 gates alone; drawn size kept, as narrower fingers would narrow the M1 and M10 source contacts in the strip} 1320 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 90 0 0 {name=M6
 l=0.13u
 w=3u
@@ -89,11 +88,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 60 0 1 {name=l21 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1170 60 0 1 {name=l21 sig_type=std_logic lab=interlock}
 C {lab_pin.sym} 1130 90 0 0 {name=l22 sig_type=std_logic lab=pre_l}
 C {lab_pin.sym} 1170 120 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 90 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {lat falls first} 1320 80 0 0 0.2 0.2 {}
+T {drawn size kept for the M2 and M11 source contacts; falls two stages after pre_n} 1320 80 0 0 0.2 0.2 {}
 T {evl} 1870 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -40 0 0 {name=M7
 l=0.13u
@@ -130,10 +129,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1970 190 0 1 {name=l33 sig_type=std_logic lab=evl_s}
-C {lab_pin.sym} 1930 220 0 0 {name=l34 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1930 220 0 0 {name=l34 sig_type=std_logic lab=interlock}
 C {lab_pin.sym} 1970 250 0 1 {name=l35 sig_type=std_logic lab=evl_down}
 C {lab_pin.sym} 1970 220 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {nor2, evl falls only after lat fell} 2120 210 0 0 0.2 0.2 {}
+T {nor2, evl falls only after interlock fell} 2120 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 350 0 0 {name=M10
 l=0.13u
 w=2u
@@ -169,7 +168,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1970 580 0 1 {name=l45 sig_type=std_logic lab=evl_down}
-C {lab_pin.sym} 1930 610 0 0 {name=l46 sig_type=std_logic lab=lat}
+C {lab_pin.sym} 1930 610 0 0 {name=l46 sig_type=std_logic lab=interlock}
 C {lab_pin.sym} 1970 640 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1970 610 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {min, evl_down is low anyway} 2120 600 0 0 0.2 0.2 {}

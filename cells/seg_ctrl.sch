@@ -13,6 +13,7 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=nl}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vg}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=rep}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=en3}
+C {opin.sym} -400 -440 0 0 {name=p12 lab=evl_b}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpre_m1
@@ -212,7 +213,7 @@ C {lab_pin.sym} 1280 1100 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {load of the 10 stacks whose data device is off, as one device} 1350 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mp_evl
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,10 +223,10 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=l94 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1700 30 0 1 {name=l95 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 1700 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {local evl inverter, drives the NOR alone} 1750 -10 0 0 0.2 0.2 {}
+T {closes the row's flag latch: quick rise into 0.9 um of latch gate, high trip} 1750 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=Mn_evl
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -235,33 +236,20 @@ C {lab_pin.sym} 1700 190 0 1 {name=l97 sig_type=std_logic lab=evl_b}
 C {lab_pin.sym} 1660 220 0 0 {name=l98 sig_type=std_logic lab=evl}
 C {lab_pin.sym} 1700 250 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 220 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {local evl inverter, drives the NOR alone} 1750 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mp_nor1
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 0 0 0 {name=l102 sig_type=std_logic lab=evl_b}
-C {lab_pin.sym} 2120 30 0 1 {name=l103 sig_type=std_logic lab=nor_mid}
-C {lab_pin.sym} 2120 0 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {wide NOR pull-up: en3 drives the sense stack} 2170 -10 0 0 0.2 0.2 {}
+T {opens the latch, long before rep falls} 1750 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=Mp_nor2
 l=0.13u
-w=4u
+w=2u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 190 0 1 {name=l105 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 2120 190 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 220 0 0 {name=l106 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2120 250 0 1 {name=l107 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 2120 220 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {wide NOR pull-up: en3 drives the sense stack} 2170 210 0 0 0.2 0.2 {}
+T {en3 pull-up on rep alone: 2 um, as strong as the two 4 um devices in series that gated it with evl_b, so en3 keeps its time for the race} 2170 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=Mn_nor1
 l=0.13u
 w=3u
@@ -275,19 +263,6 @@ C {lab_pin.sym} 2080 440 0 0 {name=l110 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2120 470 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 440 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {wide: the low trip holds en3 until rep is under the nl threshold} 2170 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 660 0 0 {name=Mn_nor2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 630 0 1 {name=l113 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2080 660 0 0 {name=l114 sig_type=std_logic lab=evl_b}
-C {lab_pin.sym} 2120 690 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 660 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {forces en3 low as soon as evl falls} 2170 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1320 0 0 {name=Mrep3
 l=0.13u
 w=1u

@@ -332,6 +332,43 @@ Command benches without the drawn drivers
    row, ``sl_driver`` and ``pre_driver``, and include the tool's netlist in place of the
    schematics of all three (``deck::signoff_includes``).
 
+Energy on the drawn core
+------------------------
+
+The failures below were met while the segment 3 footer and the flag latch were changed to cut
+the search energy. Each figure is from ``signoff sim`` of ``delay`` at ss, 1.08 V, -20 C on the
+drawn row's extraction, not kept.
+
+``vg`` run beside ``nl``
+   The segment 3 footer's gate inverter takes ``vg`` from bit 13's pad to the sense tile. Drawn
+   on Metal5 at 1.0 um, the run coupled 2.57 fF to ``nl``, and ``nl`` of the matching word fell
+   to 0.812 V before its flag. ``vg`` now runs on Metal3 over the vss rail at 0.3 um.
+
+Flag latch clocked on both sides by ``evl``
+   With the ``lat`` trunk gone, the flag latch's clocked pull-down (2.4 um, two fingers) took its
+   gate from ``evl``. Each row then loaded ``evl`` with 15.85 fF (11.21 fF before), and the
+   delay grew from 1.373 to 1.397 ns, 12 ps of it in the ``evl`` edge. Since ``sense`` rises only
+   while ``en3`` is high, and ``en3`` only while ``evl`` is, the pull-down needs no clock: the
+   latch closes on its ``evl_b`` pull-up and on its hold inverter. Without the clocked device a
+   row loads ``evl`` with 13.49 fF, ``flag_n`` falls through one device in place of two, and the
+   delay is 1.366 ns.
+
+``rep`` precharged from ``evl``
+   With ``en3`` taken from ``rep`` alone, the first form also precharged ``rep`` from ``evl``, so
+   that ``en3`` fell as soon as ``evl`` did. In a word that passed segment 1, ``rep`` then charged
+   through the replica stack into ``vg``, still held low until ``pch_n``: the model bench gave
+   3.15 pJ at fs against 3.11 pJ before, with 0.1 pJ more in each passing word. ``rep`` keeps its
+   precharge on ``pch_n``, and ``en3`` stays high from the fall of ``evl`` until ``rep`` is
+   precharged, in words whose flag is already latched (``signoff sim`` of ``model`` at fs on a
+   hand-edited netlist, not kept).
+
+``en3`` pull-up at 4 um
+   Without the ``evl_b`` device in series, the 4 um ``rep`` device alone raised ``en3`` 25 ps
+   earlier against segment 1: the delay fell to 1.323 ns, but ``nl`` at the ``en3`` rise in case 6
+   rose from 0.224 to 0.275 V at ff (``ml_hold`` without mismatch, 1.32 V). At 2 um the pull-up
+   is as strong as the two 4 um devices in series were, and the race stays where it was
+   (0.230 V; ``signoff sim`` of ``ml_hold`` and ``delay`` on hand-edited netlists, not kept).
+
 Benches
 -------
 
@@ -362,3 +399,27 @@ Delay deck without its write
    1.370 ns) and the lowest ``nl`` before the flag 18 mV higher, so the state that the write
    leaves matters to the timed search. The write stays (``signoff sim`` of ``delay`` at ss on the
    drawn core's netlists, not kept).
+
+
+Flag fall against the mean of the rises
+   The model's calibration took the energy of a flag fall as the glitch cycle less the mean of
+   the rise cycles. Each cycle's window holds the precharge that follows it, which also charges
+   the chain nodes that the next key opens, so the rise cycles at ss lay between 0.335 and
+   0.456 pJ with the same word and key, and the case 1 energy came out at -0.013 pJ: the bench
+   stopped on a negative energy at ss and sf. The flag fall is now the glitch cycle's evaluate
+   phase less that of the rise cycle just before it, with the same word, key and flag rise. The
+   case energies of failing words rose from 0.005 to 0.027 pJ at tt, and the model's energy with
+   them, which moved it from 11 % under the search bench to 4 % over it (``signoff sim`` of
+   ``model`` at every corner and of ``search`` at tt).
+
+Row decks from the symmetric state
+   One mismatch sample of ``ml_hold`` at ff stopped with a time step too small at 0.92 ns, while
+   the row's 16 cells left their symmetric operating point ahead of the first write. The row
+   decks now start every cell at 0 with ``.ic``, as the core decks do.
+
+Time step at the ``en3`` rise
+   With the en3 detector's pull-up on ``rep`` alone, one sample of ``ml_hold`` at ss and -20 C
+   stopped with a time step too small at the fast ``en3`` rise. The row decks now solve currents
+   to 0.1 pA in place of 1 pA, and the sample runs through in about the same time. More Newton
+   steps a time point (100 in place of 10) did not help.
+

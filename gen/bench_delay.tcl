@@ -18,7 +18,7 @@ set lines [deck::head "hawcam word row with its drivers, evaluate edge to match 
 lappend lines "* precharge and evaluate controls" [stim::pin pre [stim::pre_events $timed]]
 lappend lines [stim::pin we [stim::input_events $timed $deck::is_write]]
 lappend lines [stim::tie t_we 0] [stim::tie test_sel 0]
-lappend lines "xpre pre we t_we test_sel lat evl pch_n we_sel vdd 0 pre_driver"
+lappend lines "xpre pre we t_we test_sel evl pch_n we_sel vdd 0 pre_driver"
 lappend lines {*}[deck::control_loads]
 
 lappend lines "" "* key pins and search-line drivers"

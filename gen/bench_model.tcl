@@ -209,10 +209,10 @@ proc model_bench::row_inputs {timed drive_search_lines} {
     return $lines
 }
 
-# Control edges of the load deck, in the pre_driver's order: at the evaluate edge pch_n, evl and
-# lat rise in turn; at its end lat, evl and pch_n fall in turn (ns after each phase edge).
+# Control edges of the load deck, in the pre_driver's order: at the evaluate edge pch_n and evl
+# rise in turn; at its end evl and pch_n fall in turn (ns after each phase edge).
 namespace eval model_bench {
-    variable control_order {pch_n {0.0 0.4} evl {0.1 0.2} lat {0.2 0.0}}
+    variable control_order {pch_n {0.0 0.4} evl {0.1 0.2}}
 }
 
 proc model_bench::load_cycles {} {
@@ -240,11 +240,11 @@ proc model_bench::load_deck {includes} {
     set timed [load_cycles]
     set lines [deck::head "hawcam word row alone, charge on its control and search lines" $includes]
     lappend lines "" "* control lines in the pre_driver's order"
-    foreach net {lat evl pch_n} {
+    foreach net {evl pch_n} {
         lappend lines [stim::pin $net [control_events $timed $net]]
     }
     lappend lines {*}[row_inputs $timed 1] {*}[deck::row_instance]
-    set saves [concat vdd [lmap net [concat lat evl pch_n [search_nets]] {string cat v$net#branch}]]
+    set saves [concat vdd [lmap net [concat evl pch_n [search_nets]] {string cat v$net#branch}]]
     lappend lines {*}[deck::tail [stop_time $timed] $saves model_load.txt $max_step {} $deck::row_options]
     return [join $lines \n]
 }
@@ -253,7 +253,7 @@ proc model_bench::load_deck {includes} {
 proc model_bench::load_rises {} {
     set timed [load_cycles]
     set rises [dict create]
-    foreach net {lat evl pch_n} {
+    foreach net {evl pch_n} {
         set events [control_events $timed $net]
         dict set rises $net {}
         foreach {t level} [lrange $events 2 end] {
@@ -299,8 +299,8 @@ proc model_bench::row_deck {includes loads} {
     lappend lines "" "* precharge and evaluate controls" [stim::pin pre [stim::pre_events $timed]]
     lappend lines [stim::pin we [stim::input_events $timed $deck::is_write]]
     lappend lines [stim::tie t_we 0] [stim::tie test_sel 0]
-    lappend lines "xpre pre we t_we test_sel lat evl pch_n we_sel [supply_net control] 0 pre_driver"
-    lappend lines {*}[row_load_lines $loads 15 {lat evl pch_n}] {*}[feed_lines {lat evl pch_n}]
+    lappend lines "xpre pre we t_we test_sel evl pch_n we_sel [supply_net control] 0 pre_driver"
+    lappend lines {*}[row_load_lines $loads 15 {evl pch_n}] {*}[feed_lines {evl pch_n}]
 
     lappend lines "" "* key pins and search-line drivers"
     for {set i 0} {$i < 16} {incr i} {
@@ -329,7 +329,7 @@ proc model_bench::drivers_deck {includes drivers_netlist loads} {
     lappend lines "" "* precharge and evaluate controls" [stim::pin pre [stim::pre_events $timed]]
     lappend lines [stim::pin we [stim::input_events $timed $deck::is_write]]
     lappend lines [stim::tie t_we 0] [stim::tie test_sel 0]
-    lappend lines "xpre pre we t_we test_sel lat evl pch_n we_sel [supply_net control] 0 pre_driver"
+    lappend lines "xpre pre we t_we test_sel evl pch_n we_sel [supply_net control] 0 pre_driver"
 
     lappend lines "" "* search-line and write drivers"
     for {set i 0} {$i < 16} {incr i} {
@@ -353,9 +353,9 @@ proc model_bench::drivers_deck {includes drivers_netlist loads} {
     lappend lines [spicelib::instance xwl wl_driver $ports $connections]
 
     lappend lines "" "* the 16 rows and the feed wires"
-    lappend lines {*}[row_load_lines $loads 16 [concat lat evl pch_n [search_nets]]]
+    lappend lines {*}[row_load_lines $loads 16 [concat evl pch_n [search_nets]]]
     lappend lines {*}[bitline_load_lines 16]
-    lappend lines {*}[feed_lines [concat lat evl pch_n we_sel test_sel [column_nets] [deck::bus wl 16]]]
+    lappend lines {*}[feed_lines [concat evl pch_n we_sel test_sel [column_nets] [deck::bus wl 16]]]
 
     set saves [list vdd pre vcontrol#branch vsearch#branch vwrite#branch vword#branch]
     foreach net [concat pre we [deck::bus key 16]] {

@@ -50,7 +50,7 @@ set coreports [concat [bus key 16] we [bus wr_addr 4] [bus wr_data 16] pre \
 lappend lines ".subckt hawcam_core [join $coreports]"
 
 lappend lines [spicelib::instance xpre pre_driver $port(pre_driver) [dict create \
-    pre pre we we t_we t_we test_sel test_sel lat lat evl evl pch_n pch_n we_sel we_sel \
+    pre pre we we t_we t_we test_sel test_sel evl evl pch_n pch_n we_sel we_sel \
     vdd vdd_pre vss vss]]
 
 for {set i 0} {$i < 16} {incr i} {
@@ -76,7 +76,7 @@ lappend lines [spicelib::instance xwl wl_driver $port(wl_driver) $connections]
 # rows straight in the core, since an array subcircuit would need 101 pins
 set columns [concat [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16]]
 for {set w 0} {$w < 16} {incr w} {
-    lappend lines "xrow$w wl$w [join $columns] lat evl pch_n match$w vdd_row vss hawcam_row"
+    lappend lines "xrow$w wl$w [join $columns] evl pch_n match$w vdd_row vss hawcam_row"
 }
 
 # the schematic of the drawn core: every subcircuit, no wires

@@ -8,10 +8,10 @@ source [file join [file dirname [info script]] wires.tcl]
 namespace eval deck {
     # The other 15 rows on shared nets (fF). The controls and search lines are 15 times the
     # charge that one extracted row took over a full swing at tt in the model bench's load deck
-    # (lat 6.65, evl 11.21, pch_n 9.51 fF, search lines up to 3.38 fF), since the first estimates
-    # of 45, 75 and 90 fF left the pre_driver at half its load in the core. A bitline sees one
-    # access drain a row.
-    variable other_rows {sl 51 slb 51 bl 20 blb 20 lat 100 evl 168 pch_n 143}
+    # (evl 8.47, pch_n 9.42 fF, search lines up to 3.36 fF), since the first estimates of 75
+    # and 90 fF left the pre_driver at half its load in the core. A bitline sees one access
+    # drain a row.
+    variable other_rows {sl 50 slb 50 bl 20 blb 20 evl 127 pch_n 141}
 
     # fast benches shorten the precharge to what the search lines need
     variable short_precharge_ns 3.0
@@ -25,8 +25,10 @@ namespace eval deck {
     variable start_node xdut.xrow0.xbit0_d
 
     # A 1 Tohm shunt on every node of the row benches: ml_hold at ss and -20 C stopped with a time
-    # step too small at the pre pin in one mismatch sample of 20.
-    variable row_options {rshunt=1e12}
+    # step too small at the pre pin in one mismatch sample of 20. A current tolerance of 0.1 pA in
+    # place of 1 pA: another sample there stopped the same way at the fast en3 rise of the en3
+    # detector without its evl_b input, and runs through with it in about the same time.
+    variable row_options {rshunt=1e12 abstol=1e-13}
 
     # The core's operating point never converges by plain Newton steps from the .ic start, and the
     # 100 that ngspice tries first took about a tenth of a core deck's analysis before its gmin
@@ -198,7 +200,7 @@ proc deck::data_name {save} {
 proc deck::control_loads {} {
     variable other_rows
     set lines {}
-    foreach net {lat evl pch_n} {
+    foreach net {evl pch_n} {
         lappend lines [spicelib::wire other_$net $net [dict get $other_rows $net] 0]
         lappend lines [feed_wire $net]
     }
@@ -216,7 +218,7 @@ proc deck::control_lines {timed} {
     foreach net {we t_we test_sel} {
         lappend lines [stim::tie $net 0]
     }
-    lappend lines "xpre pre we t_we test_sel lat evl pch_n we_sel vdd 0 pre_driver"
+    lappend lines "xpre pre we t_we test_sel evl pch_n we_sel vdd 0 pre_driver"
     return [concat $lines [control_loads]]
 }
 
@@ -244,10 +246,22 @@ proc deck::row_lines {timed {drive_search_lines 1}} {
     return $lines
 }
 
+# The row and its flag load. Every cell starts at 0, as in the core decks: from the symmetric
+# operating point one mismatch sample of ml_hold at ff stopped with a time step too small at
+# 0.92 ns, while the 16 cells left it ahead of the first write. ngspice ignores, with a warning,
+# an .ic on a node it does not know, so both the extracted names (xbit0_d) and the schematic's
+# (xbit0.d) are given.
 proc deck::row_instance {} {
     variable match_load_fF
-    set nets [concat wl [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16] lat evl pch_n match vdd 0]
-    return [list "" "xdut [join $nets] hawcam_row" [spicelib::wire match_load match $match_load_fF 0]]
+    set nets [concat wl [bus bl 16] [bus blb 16] [bus sl 16] [bus slb 16] evl pch_n match vdd 0]
+    set nodes {}
+    foreach separator {_ .} {
+        for {set i 0} {$i < 16} {incr i} {
+            lappend nodes "v(xdut.xbit$i${separator}d)=0"
+        }
+    }
+    return [list "" "xdut [join $nets] hawcam_row" [spicelib::wire match_load match $match_load_fF 0] \
+        ".ic [join $nodes]"]
 }
 
 # pins of the core in order, its supplies on the given nets or all on vdd

@@ -21,7 +21,7 @@ foreach group {bl blb sl slb} {
         lappend rowports $group$i
     }
 }
-lappend rowports lat evl pch_n match vdd vss
+lappend rowports evl pch_n match vdd vss
 
 set lines {}
 dict for {name text} $cells {
@@ -54,9 +54,10 @@ for {set i 14} {$i < 16} {incr i} {
 }
 
 lappend lines [spicelib::instance xctrl seg_ctrl $port(seg_ctrl) [dict create \
-    evl evl pch_n pch_n m1 m1 f1 f1 en2 en2 nl nl vg vg rep rep en3 en3 vdd vdd vss vss]]
+    evl evl pch_n pch_n m1 m1 f1 f1 en2 en2 nl nl vg vg rep rep en3 en3 evl_b evl_b vdd vdd vss vss]]
 lappend lines [spicelib::instance xsense ml_sense $port(ml_sense) [dict create \
-    lat lat pch_n pch_n vg vg ml ml t0 t0 t1 t1 f3 f3 nl nl en3 en3 match match vdd vdd vss vss]]
+    evl_b evl_b pch_n pch_n vg vg ml ml t0 t0 t1 t1 f3 f3 nl nl en3 en3 match match \
+    vdd vdd vss vss]]
 
 lappend lines ".ends hawcam_row" ""
 

@@ -91,8 +91,8 @@ if {[catch {calibration::row_loads [file join $dir load model_load.txt] [model_b
     wait_for core
     exit 1
 }
-puts [format "one row's load: lat %.2f fF, evl %.2f fF, pch_n %.2f fF, search lines %.2f to %.2f fF" \
-    [dict get $loads lat] [dict get $loads evl] [dict get $loads pch_n] \
+puts [format "one row's load: evl %.2f fF, pch_n %.2f fF, search lines %.2f to %.2f fF" \
+    [dict get $loads evl] [dict get $loads pch_n] \
     [tcl::mathfunc::min {*}[lmap net [model_bench::search_nets] {dict get $loads $net}]] \
     [tcl::mathfunc::max {*}[lmap net [model_bench::search_nets] {dict get $loads $net}]]]
 launch::deck row [file join $dir row] \

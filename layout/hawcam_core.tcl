@@ -25,10 +25,10 @@ set band_bottom [expr {$sl_bottom - $wr_driver_tile::height}]
 set bottom [expr {$band_bottom - $pre_driver_tile::height}]
 set last_column [expr {$origin(xsense)}]
 
-# feeds from the pre-driver through the controller's column, and the trunks that carry lat, evl
-# and pch_n under the array to the sense column
-set slot [dict create evl 21.05 test_sel 22.05 lat 23.05 we_sel 24.05 pch_n 25.75]
-set trunk_y [dict create lat -23.0 evl -22.0 pch_n -21.0]
+# feeds from the pre-driver through the controller's column, and the trunks that carry evl and
+# pch_n under the array to the sense column
+set slot [dict create evl 21.05 test_sel 22.05 we_sel 24.05 pch_n 25.75]
+set trunk_y [dict create evl -22.0 pch_n -21.0]
 
 load hawcam_core
 
@@ -151,11 +151,9 @@ foreach {net x} $slot {
     vline m2 $x $band_bottom $reach [expr {$net eq "evl" ? 0.24 : 0.2}]
 }
 
-# lat, evl and pch_n on Metal3 under the array to the sense column, then up its lat line and
-# its evl and pch_n trunks
+# evl and pch_n on Metal3 under the array to the sense column, then up its evl and pch_n trunks
 set sense $origin(xsense)
 set rise [dict create \
-    lat [list m2 [lindex [centre [pin xsense lat]] 0] via2] \
     evl [list m4 [lindex [centre $trunk(evl)] 0] via3] \
     pch_n [list m4 [lindex [centre $trunk(pch_n)] 0] via3]]
 dict for {net y} $trunk_y {

@@ -191,7 +191,6 @@ foreach group {bl blb sl slb} {
         port_label $group$bit [pin xbit$bit $group]
     }
 }
-port_label lat [pin xsense lat]
 port_label evl [pin xctrl evl]
 port_label pch_n [pin xctrl pch_n]
 port_label evl $trunk(evl)

@@ -2,7 +2,6 @@ namespace eval ml_sense_tile {
     namespace import ::frame::rect
     variable width 20.16
     variable pins {
-        lat   {m2 11.68 0 11.92 7.2}
         evl   {m2 1.37 3.81 1.75 4.19}
         vg    {m2 2.89 0.81 3.27 1.19}
         pch_n {m2 0.41 4.41 0.79 4.79}
@@ -97,10 +96,11 @@ proc ml_sense_tile::draw {} {
     # pch_n across to the stack precharges
     rect m2 0.41 4.50 8.10 4.70
 
-    # en3 detector NMOS: Mn_evl, Mn_nor2, then the two fingers of Mn_nor1 on the rep gates of the
-    # PMOS, with vss between them and en3 on both sides
-    rect ndiff 3.51 0.90 4.61 1.20
-    rect ndiff 4.61 0.90 5.97 2.40
+    # en3 detector NMOS: Mn_evl, then the two fingers of Mn_nor1 on the rep gates of the PMOS,
+    # with vss between them and en3 on both sides
+    rect ndiff 3.51 0.90 4.34 1.20
+    rect ndiff 3.51 0.90 4.30 1.40
+    rect ndiff 4.59 0.90 5.97 2.40
     rect m1 4.11 0.60 4.27 1.18
     rect ndc 4.11 0.97 4.27 1.13
     rect m1 5.19 0.60 5.35 2.38
@@ -115,45 +115,47 @@ proc ml_sense_tile::draw {} {
     }
     rect m2 4.58 1.40 5.98 1.60
 
-    # en3 detector PMOS: Mp_evl, Mp_nor1, Mp_nor2
-    rect pdiff 3.51 5.75 4.06 6.25
-    rect pdiff 4.06 4.25 6.48 6.25
+    # en3 detector PMOS: Mp_evl, then the two 1 um fingers of Mp_nor2 on the rep gates, with vdd
+    # on both sides of them
+    rect pdiff 3.51 5.25 6.48 6.25
     foreach x {4.13 6.25} {
         rect m1 $x 4.40 [expr {$x + 0.16}] 6.60
-        rect pdc $x 4.45 [expr {$x + 0.16}] 6.18
+        rect pdc $x 5.32 [expr {$x + 0.16}] 6.18
     }
 
-    # evl, evl_b and rep gates run through both rows
+    # evl and rep gates run through both rows
     rect poly 3.86 0.72 3.99 6.43
-    rect poly 4.41 0.72 4.54 6.43
     rect poly 5.47 0.72 5.60 6.43
     rect poly 4.94 0.72 5.07 6.43
-    rect poly 6.00 3.85 6.13 6.43
     rect poly 4.94 3.85 5.60 4.15
-    rect poly 4.24 3.85 4.54 4.15
-    rect poly 6.00 3.85 6.30 4.15
 
-    # nor_mid, split by the en3 drain
+    # vdd of the outer Mp_nor2 sources, joined on Metal2 past the en3 drain
     foreach x {4.66 5.72} {
         rect m1 $x 4.95 [expr {$x + 0.16}] 6.23
         rect m1 [expr {$x - 0.03}] 5.35 [expr {$x + 0.19}] 5.65
-        rect pdc $x 5.00 [expr {$x + 0.16}] 6.18
+        rect pdc $x 5.32 [expr {$x + 0.16}] 6.18
         rect via1 [expr {$x - 0.02}] 5.40 [expr {$x + 0.18}] 5.60
     }
     rect m2 4.59 5.40 5.95 5.60
 
     # evl_b
     rect m1 3.58 0.92 3.74 6.23
-    rect ndc 3.58 0.97 3.74 1.13
-    rect pdc 3.58 5.82 3.74 6.18
-    rect m1 3.58 3.92 4.52 4.08
-    rect m1 4.26 3.85 4.52 4.15
-    rect pc 4.31 3.92 4.47 4.08
-    rect m1 6.00 3.82 6.30 4.15
-    rect pc 6.07 3.92 6.23 4.08
-    rect m2 4.24 3.90 6.30 4.10
-    rect via1 4.29 3.90 4.49 4.10
-    rect via1 6.05 3.90 6.25 4.10
+    rect ndc 3.58 0.97 3.74 1.33
+    rect pdc 3.58 5.32 3.74 6.18
+
+    # evl_b to the latch, on Metal3 over the detector and on Metal2 from the stack on. It climbs
+    # from its drain column to the wl track's height. evl itself stops at the detector.
+    rect m1 3.55 3.25 3.77 3.55
+    rect via1 3.56 3.30 3.76 3.50
+    rect m2 3.56 3.25 3.76 4.10
+    rect m2 3.56 3.90 4.29 4.10
+    rect via2 3.56 3.30 3.76 3.50
+    rect m3 3.56 3.25 6.71 3.55
+    rect m3 6.46 2.65 6.71 3.55
+    rect m3 6.46 2.65 7.72 2.95
+    rect via2 7.47 2.65 7.67 2.85
+    rect m2 7.47 2.60 7.67 2.90
+    rect m2 7.47 2.60 16.85 2.80
 
     # rep gate contact and pad
     rect poly 5.385 2.65 5.685 2.95
@@ -168,7 +170,7 @@ proc ml_sense_tile::draw {} {
     rect m1 5.19 3.39 5.35 6.23
     rect m1 4.63 3.25 4.85 3.55
     rect ndc 4.66 0.97 4.82 1.13
-    rect pdc 5.19 4.32 5.35 6.18
+    rect pdc 5.19 5.32 5.35 6.18
     rect m2 4.59 3.30 6.86 3.50
     rect via1 4.64 3.30 4.84 3.50
 
@@ -296,49 +298,27 @@ proc ml_sense_tile::draw {} {
     rect pdc 11.28 6.02 11.44 6.18
     rect via1 11.26 5.55 11.46 5.75
 
-    # lat trunk and its branch to the latch gates
-    rect m2 11.68 0 11.92 7.2
-    rect m2 11.68 3.40 16.85 3.60
-
-    # lat inverter
-    rect ndiff 12.10 0.90 12.93 1.20
-    rect pdiff 12.10 5.75 12.93 6.25
-    rect poly 12.45 0.72 12.58 6.43
-    rect m1 12.17 0.60 12.33 1.18
-    rect ndc 12.17 0.97 12.33 1.13
-    rect m1 12.17 5.77 12.33 6.60
-    rect pdc 12.17 5.82 12.33 6.18
-    rect poly 12.24 3.35 12.58 3.65
-    rect m1 12.22 3.34 12.52 3.66
-    rect pc 12.31 3.42 12.47 3.58
-    rect via1 12.29 3.40 12.49 3.60
-
-    # lat_n
-    rect m1 12.70 0.92 12.86 6.23
-    rect ndc 12.70 0.97 12.86 1.13
-    rect pdc 12.70 5.82 12.86 6.18
-    rect m1 12.70 4.05 14.225 4.21
+    # evl_b to the Mp_set2 gate
+    rect m1 12.70 2.55 12.86 4.21
     rect m1 12.67 2.55 12.89 2.85
     rect via1 12.68 2.60 12.88 2.80
-    rect m2 12.63 2.60 16.85 2.80
+    rect m1 12.70 4.05 14.225 4.21
 
-    # set clocked inverter: Mp_set1, Mp_set2, Mn_set1, Mn_set2
+    # set inverter: Mp_set1 and Mp_set2 clocked by evl_b over the two fingers of Mn_set1, whose
+    # drains between them are flag_n
     rect ndiff 13.20 0.90 15.88 2.10
-    rect pdiff 13.20 4.75 14.69 6.25
+    rect pdiff 13.20 5.50 14.69 6.25
     foreach x {13.27 15.65} {
         rect m1 $x 0.60 [expr {$x + 0.16}] 2.08
         rect ndc $x 0.97 [expr {$x + 0.16}] 2.03
     }
     rect m1 13.27 5.05 13.43 6.60
-    rect pdc 13.27 5.10 13.43 6.18
+    rect pdc 13.27 5.57 13.43 6.18
     rect poly 13.55 0.72 13.68 6.43
-    rect poly 14.08 0.72 14.21 2.55
-    rect poly 14.87 0.72 15.00 2.55
-    rect poly 14.01 2.25 15.00 2.55
     rect poly 14.08 3.98 14.21 6.43
     rect poly 15.40 0.72 15.53 4.75
 
-    # set_n, split by the flag_n drain
+    # flag_n drains of Mn_set1, joined on Metal2 past the middle column
     foreach x {13.80 15.12} {
         rect m1 $x 0.92 [expr {$x + 0.16}] 2.08
         rect m1 [expr {$x - 0.03}] 1.35 [expr {$x + 0.19}] 1.65
@@ -350,7 +330,7 @@ proc ml_sense_tile::draw {} {
     # flag_n of the set inverter
     rect m1 14.46 0.92 14.62 6.23
     rect ndc 14.46 0.97 14.62 2.03
-    rect pdc 14.46 4.82 14.62 6.18
+    rect pdc 14.46 5.57 14.62 6.18
 
     # set inverter gate contacts
     rect poly 13.465 4.38 13.765 4.68
@@ -361,15 +341,11 @@ proc ml_sense_tile::draw {} {
     rect m1 15.33 4.43 15.61 4.76
     rect pc 15.385 4.52 15.545 4.68
     rect via1 15.365 4.50 15.565 4.70
-    rect m1 14.08 2.27 14.24 3.65
-    rect m1 14.05 3.35 14.27 3.65
-    rect pc 14.08 2.32 14.24 2.48
-    rect via1 14.06 3.40 14.26 3.60
     rect poly 13.995 3.98 14.295 4.28
     rect m1 14.065 4.00 14.225 4.26
     rect pc 14.065 4.05 14.225 4.21
 
-    # hold clocked inverter: Mp_hold1, Mp_hold2, Mn_hold1, Mn_hold2
+    # hold inverter: the keeper Mp_hold1 over Mn_hold2, clocked by evl_b, and Mn_hold1
     rect pdiff 16.15 5.95 17.59 6.25
     rect ndiff 16.15 0.90 16.45 1.20
     rect ndiff 16.45 0.90 17.31 1.05
@@ -379,7 +355,6 @@ proc ml_sense_tile::draw {} {
     rect m1 17.38 0.60 17.54 1.18
     rect ndc 17.38 0.97 17.54 1.13
     rect poly 17.11 0.72 17.24 6.43
-    rect poly 16.63 3.35 16.76 6.43
     rect poly 16.63 0.72 16.76 2.85
 
     # flag_n of the hold inverter, joined to the set inverter
@@ -392,10 +367,6 @@ proc ml_sense_tile::draw {} {
     rect m2 16.15 3.90 18.77 4.10
 
     # hold inverter gate contacts
-    rect poly 16.545 3.35 16.845 3.65
-    rect m1 16.56 3.32 16.83 3.68
-    rect pc 16.615 3.42 16.775 3.58
-    rect via1 16.595 3.40 16.795 3.60
     rect poly 16.545 2.55 16.845 2.85
     rect m1 16.56 2.53 16.83 2.87
     rect pc 16.615 2.62 16.775 2.78

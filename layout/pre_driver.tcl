@@ -15,7 +15,6 @@ namespace eval pre_driver_tile {
         pre          {m2 7.615 0 7.815 4.26}
         evl          {m2 20.93 6.77 21.17 7.85}
         test_sel_top {m2 21.95 6.36 22.15 7.85}
-        lat          {m2 22.95 5.95 23.15 7.85}
         we_sel       {m2 23.95 5.54 24.15 7.85}
         pch_n        {m2 25.63 1.70 25.87 7.85}
     }
@@ -230,7 +229,7 @@ proc pre_driver_tile::draw_select {} {
     rect m2 23.95 5.54 24.15 $height
 }
 
-# input buffer, pre_l and lat inverters and the evl_down gate, all on straight gates:
+# input buffer, pre_l and interlock inverters and the evl_down gate, all on straight gates:
 # M3 M1 M1 M5 M5 M10 M9 over M4 M2 M2 M6 M6 M11 M12. M2 is drawn as two fingers of 0.75 um
 # to keep the gate columns straight.
 proc pre_driver_tile::draw_pre {} {
@@ -242,7 +241,7 @@ proc pre_driver_tile::draw_pre {} {
         gate $x 0.77 7.13
     }
 
-    # pre_l, pre_n and lat columns, and the sources
+    # pre_l, pre_n and interlock columns, and the sources
     column 6.12 2.0 1.0
     column 7.18 3.0 0.75
     column 8.24 2.0 1.5
@@ -287,12 +286,9 @@ proc pre_driver_tile::draw_pre {} {
     via 7.71 5.04
     rect m2 5.97 4.94 7.86 5.14
 
-    # lat to the M9 and M12 gate and onto its line
+    # interlock to the M9 and M12 gate
     poly_contact 9.48 3.74
     rect m1 8.16 3.61 9.56 3.87
-    via 8.24 6.05
-    rect m2 8.09 5.95 23.15 6.15
-    rect m2 22.95 5.95 23.15 $height
 
     # evl_down line to the M14 gates
     via 9.30 5.04

@@ -133,8 +133,11 @@ proc calibration::row_loads {path rises pairs} {
 # Row figures from cycles with case, role, fall and end (ns): delays (ns) of each edge kind and
 # case, dynamic energy (pJ) of each case, and leakage (W). A rise cycle takes the flag up from
 # low, a glitch cycle down from high and up again, and a fall cycle down from high. A case's own
-# energy is that of its cycle less the flag fall that it also holds, which is the glitch cycle's
-# energy less that of a plain rise.
+# energy is that of its cycle less the flag fall that it also holds. The flag fall is the glitch
+# cycle's evaluate phase less that of the rise cycle just before it, with the same word, key and
+# flag rise: the precharge that follows a cycle is left out of that difference, because it also
+# charges the chain nodes that the next key opens, and so depends on the next key (about 0.1 pJ
+# apart between the rise cycles of the model bench at ss).
 proc calibration::row_figures {path cycles current precharge_ns} {
     set table [wave::read_table $path]
     set half [half_supply $table]
@@ -144,11 +147,15 @@ proc calibration::row_figures {path cycles current precharge_ns} {
     set rise_energies {}
     set fall_energies {}
     set glitch_energy ""
+    set previous ""
     foreach cycle $cycles {
         set case [dict get $cycle case]
         set edge [evaluate_edge $table $cycle $half]
         lassign [window $cycle $precharge_ns] t0 t1
         set energy [expr {([window_energy $table $current $t0 $t1] - $leakage * ($t1 - $t0)) * 1e12}]
+        # the evaluate phase alone, where the flag moves
+        set t1 [expr {[dict get $cycle end] * 1e-9}]
+        set evaluate [expr {([window_energy $table $current $t0 $t1] - $leakage * ($t1 - $t0)) * 1e12}]
         switch -- [dict get $cycle role] {
             first {}
             rise {
@@ -163,7 +170,10 @@ proc calibration::row_figures {path cycles current precharge_ns} {
                 set rise [flag_edge $table $cycle $half rise $fall]
                 dict set figures fall_case8_ns [expr {($fall - $edge) * 1e9}]
                 dict set figures rise_glitch_ns [expr {($rise - $edge) * 1e9}]
-                set glitch_energy $energy
+                if {$previous eq "" || [dict get $previous role] ne "rise"} {
+                    error "the glitch cycle at [dict get $cycle fall] ns does not follow a rise cycle"
+                }
+                set glitch_energy [expr {$evaluate - [dict get $previous evaluate]}]
             }
             fall {
                 flag_start $table $cycle $half $edge 1
@@ -179,6 +189,7 @@ proc calibration::row_figures {path cycles current precharge_ns} {
                 error "row cycle at [dict get $cycle fall] ns has an unknown role [dict get $cycle role]"
             }
         }
+        set previous [dict merge $cycle [dict create evaluate $evaluate]]
     }
     if {$glitch_energy eq ""} {
         error "the row cycles hold no glitch cycle"
@@ -187,7 +198,7 @@ proc calibration::row_figures {path cycles current precharge_ns} {
     dict set figures rises_ns $rises
     dict set figures rise_ns [mean $rises]
     set case8 [mean $rise_energies]
-    set flag_fall [expr {$glitch_energy - $case8}]
+    set flag_fall $glitch_energy
     dict for {case energy} $fall_energies {
         dict set figures energy_case${case}_pj [expr {$energy - $flag_fall}]
     }

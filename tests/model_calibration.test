@@ -190,10 +190,11 @@ proc row_cycles {{plan ""}} {
 }
 
 # options: rises and rise_pj (the three rise cycles), drop_flag and drop_pre (cycles whose flag
-# or pre edges are left out), invert (the flag upside down)
+# or pre edges are left out), invert (the flag upside down), precharge_pj (a pulse of each cycle
+# 5.3 ns after its evaluate edge, in the precharge that follows it)
 proc row_record {name args} {
     set options [dict merge {rises {0.70 0.80 0.96} rise_pj {0.40 0.41 0.48} drop_flag {} drop_pre {}
-        invert 0} $args]
+        invert 0 precharge_pj {0 0 0 0 0 0 0 0}} $args]
     lassign [dict get $options rises] rise_1 rise_2 rise_3
     lassign [dict get $options rise_pj] pj_1 pj_2 pj_3
     set flag_edges [list {} [list $rise_1 1] {0.5 0 1.3 1} {0.45 0} [list $rise_2 1] {0.55 0} \
@@ -214,6 +215,9 @@ proc row_record {name args} {
             }
         }
         lappend pulses [energy_pulse [expr {$edge + 0.5}] [lindex $energies $k]]
+        if {[lindex [dict get $options precharge_pj] $k] != 0} {
+            lappend pulses [energy_pulse [expr {$edge + 5.3}] [lindex [dict get $options precharge_pj] $k]]
+        }
     }
     set start [dict get $options invert]
     record $name 74 [list v(vdd) supply v(pre) [list steps 1 $pre] v(match) [list steps $start $flag] \
@@ -254,10 +258,25 @@ test row-5 {leakage is the power of the quiet tail} -body {
 test row-6 {case energies less leakage, and the flag fall out of the fall cases} -body {
     set figures [calibration::row_figures $row [row_cycles] i(vdd) 3.0]
     list [relative [dict get $figures energy_case8_pj] 0.43 1e-6] \
-        [relative [dict get $figures flag_fall_pj] 0.03 1e-5] \
-        [relative [dict get $figures energy_case1_pj] 0.05 1e-5] \
-        [relative [dict get $figures energy_case2_pj] 0.06 1e-5]
+        [relative [dict get $figures flag_fall_pj] 0.06 1e-5] \
+        [relative [dict get $figures energy_case1_pj] 0.02 1e-4] \
+        [relative [dict get $figures energy_case2_pj] 0.03 1e-4]
 } -result {1 1 1 1}
+
+# 0.1 pJ after the first rise, 0.05 pJ after the glitch and 0.2 pJ after the third rise: the
+# precharges count in their cycles, and not in the flag fall
+test row-16 {the flag fall is taken from evaluate phases, and the precharges count in their cycles} -body {
+    set charged [row_record row_precharge.txt precharge_pj {0 0.1 0.05 0 0 0 0.2 0}]
+    set figures [calibration::row_figures $charged [row_cycles] i(vdd) 3.0]
+    list [relative [dict get $figures flag_fall_pj] 0.06 1e-5] \
+        [relative [dict get $figures energy_case8_pj] 0.53 1e-5] \
+        [relative [dict get $figures energy_case1_pj] 0.02 1e-4]
+} -result {1 1 1}
+
+test row-17 {a glitch cycle that does not follow a rise cycle fails} -body {
+    set plan [lreplace $::row_plan 1 1 {8 first}]
+    calibration::row_figures $row [row_cycles $plan] i(vdd) 3.0
+} -returnCodes error -result {the glitch cycle at 19.0 ns does not follow a rise cycle}
 
 test row-7 {a rise cycle whose flag does not rise fails} -body {
     set missing [row_record row_no_rise.txt drop_flag 4]

@@ -33,7 +33,7 @@ Block diagram
     wr_data ─────►┌────────────┐ bl/blb[15:0] │                                      │
     t_data ──────►│ wr_driver  ├─────────────►│                                      │
                   └────────────┘              └──────────────────────────────────────┘
-    pre ─────────►┌────────────┐ lat, evl, pch_n to every row, we_sel to the drivers
+    pre ─────────►┌────────────┐ evl, pch_n to every row, we_sel to the drivers
     test_sel ────►│ pre_driver │
                   └────────────┘
     clk ─────────►┌──────────────────────────┐ t_key, t_we, t_addr, t_data, test_sel
@@ -162,21 +162,21 @@ shows a short low pulse on its flag after the second falling edge of ``pre``.
    * - ``pre`` falling to ``match`` rising, case 8
      - tPD
      - 
-     - 1.370
+     - 1.335
      - ns
-     - ss, 1.08 V, -20 C, extracted row with its extracted drivers, 15 fF (1.401 ns in the worst of 20 mismatch samples)
+     - ss, 1.08 V, -20 C, extracted row with its extracted drivers, 15 fF (1.364 ns in the worst of 20 mismatch samples), CI c3ae749
    * - same, typical
      - tPD
      - 
-     - 0.778
+     - 0.766
      - ns
-     - tt, 1.20 V, 27 C, model calibration
+     - tt, 1.20 V, 27 C, model calibration, CI c3ae749
    * - ``pre`` falling to ``match`` falling, flag that was high
      - tFALL
      - 
-     - 0.799
+     - 0.607
      - ns
-     - ss, 1.08 V, -20 C, model calibration
+     - ss, 1.08 V, -20 C, model calibration, CI c3ae749
    * - ``clk`` rising after ``pre`` rising
      - tCLK
      - 1
@@ -194,8 +194,8 @@ Figures
 -------
 
 Every figure of the specification is given with its limit, its value, the view it comes from
-and the run that made it. "CI ae08cb8" is the clean-clone CI run of ``make check`` at commit
-ae08cb8, whose three sign-off runs all ended with SIGNOFF PASS. The extracted row is Magic's
+and the run that made it. "CI c3ae749" is the clean-clone CI run of ``make check`` at commit
+c3ae749, whose three sign-off runs all ended with SIGNOFF PASS. The extracted row is Magic's
 extraction of the drawn row (capacitance only, fingers of each device merged), simulated with
 the drawn and extracted search-line drivers and pre-driver. The array figures simulate 16 such
 rows with those drivers, the schematic write and word-line drivers, and the wires between the
@@ -217,132 +217,132 @@ temperatures and mismatch samples that the row names.
      - 0
      - 0
      - every corner
-     - extracted row, CI ae08cb8
+     - extracted row, CI c3ae749
    * - Delay from ``pre`` falling to ``match``, 1.08 V
      - 1.5 ns
-     - 1.370 ns
-     - ss, -20 C (1.328 ns at 85 C)
-     - extracted row with extracted drivers, CI ae08cb8
+     - 1.335 ns
+     - ss, -20 C (1.314 ns at 85 C)
+     - extracted row with extracted drivers, CI c3ae749
    * - Same delay, stretch
      - 0.8 ns
-     - 1.370 ns, missed
+     - 1.335 ns, missed
      - ss, -20 C
-     - extracted row with extracted drivers, CI ae08cb8
+     - extracted row with extracted drivers, CI c3ae749
    * - Same delay at ss, -20 C over 20 mismatch samples (project's own row)
      - 1.5 ns
-     - 1.338 to 1.401 ns (sigma 16.7 ps)
-     - sample 4
-     - extracted row with extracted drivers, CI ae08cb8
+     - 1.312 to 1.364 ns (sigma 14.3 ps)
+     - sample 18
+     - extracted row with extracted drivers, CI c3ae749
    * - Lowest match line with one mismatched bit, 5 ns evaluate, 1.08 V, 85 C, 20 samples
      - 0.9 V min
-     - 1.022 V
-     - ff, sample 12
-     - extracted row, CI ae08cb8
+     - 1.006 V
+     - fs, sample 10
+     - extracted row, CI c3ae749
    * - Highest nl when en3 rises in case 6, same runs (project's own row)
      - 0.30 V
-     - 0.244 V
+     - 0.235 V
      - sf, sample 7
-     - extracted row, CI ae08cb8
+     - extracted row, CI c3ae749
    * - Same at ss and -20 C (project's own row)
      - 0.9 V min
-     - 1.037 V
-     - sample 1
-     - extracted row, CI ae08cb8
+     - 1.016 V
+     - sample 10
+     - extracted row, CI c3ae749
    * - Wrong flags, checkerboard and inverse written and searched, tt
      - 0
      - 0
      - tt
-     - 16 extracted rows, drawn search path, CI ae08cb8
+     - 16 extracted rows, drawn search path, CI c3ae749
    * - Same at every corner
      - 0
      - 0
      - every corner
-     - 16 extracted rows, drawn search path, CI ae08cb8
+     - 16 extracted rows, drawn search path, CI c3ae749
    * - Hold noise margin of the store, 1.08 V, 20 samples
      - 180 mV min
      - 387 mV
      - ff, sample 12
-     - schematic cell, CI ae08cb8
-   * - Search energy, 64 random keys against random data
+     - schematic cell, CI c3ae749
+   * - Search energy, 64 random keys against random data, pins counted
      - 3.0 pJ
-     - 2.58 pJ (2.584)
+     - 2.15 pJ (2.153)
      - tt
-     - 16 extracted rows, drawn search path, CI ae08cb8
+     - 16 extracted rows, drawn search path, CI c3ae749
    * - Same, stretch
      - 1.5 pJ
-     - 2.58 pJ, missed
+     - 2.15 pJ, missed
      - tt
-     - 16 extracted rows, drawn search path, CI ae08cb8
+     - 16 extracted rows, drawn search path, CI c3ae749
    * - Total power with leakage at 50 M searches/s
      - 300 uW
-     - 129.2 uW
+     - 107.7 uW
      - tt
-     - 16 extracted rows, drawn search path, CI ae08cb8
-   * - Search energy, 4096 random keys against random words
-     - 
-     - 2.63 pJ
-     - tt
-     - model, CI ae08cb8
+     - 16 extracted rows, drawn search path, CI c3ae749
+   * - Search energy, 4096 random keys against random words, pins counted (project's own row)
+     - 3.0 pJ
+     - 2.755 pJ
+     - fs (2.236 pJ at tt)
+     - model, CI c3ae749
    * - Total power at 50 M searches/s, 4096 random keys
      - 
-     - 131.7 uW
+     - 111.8 uW
      - tt
-     - model, CI ae08cb8
+     - model, CI c3ae749
    * - Model search delay against the transistors
      - 15 %
-     - 5.77 %
-     - tt
-     - model against 16 extracted rows, CI ae08cb8
+     - 5.78 %
+     - ff
+     - model against 16 extracted rows, CI c3ae749
    * - Failed checks of the test-mode testbench
      - 0
      - 0
      - 
-     - sequencer RTL around the model, CI ae08cb8
+     - sequencer RTL around the model, CI c3ae749
    * - Unknown test-mode outputs after reset
      - 0
      - 0
      - 
-     - sequencer RTL, CI ae08cb8
+     - sequencer RTL, CI c3ae749
    * - Routing and DRC violations of the sequencer
      - 0
      - 0
      - 
-     - routed sequencer, CI ae08cb8
+     - routed sequencer, CI c3ae749
    * - Worst setup or hold slack, slow corner, 5 % derate
      - 0 ns min
      - 0.281 ns
      - hold
-     - routed sequencer, CI ae08cb8
+     - routed sequencer, CI c3ae749
    * - Same, fast corner
      - 0 ns min
      - 0.119 ns
      - hold
-     - routed sequencer, CI ae08cb8
+     - routed sequencer, CI c3ae749
    * - Wrong flags of the self-test on transistors (project's own)
      - 0
      - 0
      - every corner
-     - sequencer with 16 extracted rows, CI ae08cb8
+     - sequencer with 16 extracted rows, CI c3ae749
    * - Word latched with one cell tied low (project's own)
      - word 6
      - word 6
      - tt
-     - sequencer with 16 extracted rows, CI ae08cb8
+     - sequencer with 16 extracted rows, CI c3ae749
    * - DRC errors and LVS of the drawn row
      - 0, match
      - 0, match
      - 
-     - drawn row, CI ae08cb8
+     - drawn row, CI c3ae749
    * - DRC errors and LVS of the drawn core and of each driver alone
      - 0, match
      - 0, match
      - 
-     - drawn core, CI ae08cb8
+     - drawn core, CI c3ae749
    * - Wrong flags of two back-to-back writes and four searches among case 6 neighbours (project's own)
      - 0
      - 0
      - tt, ss, ff
-     - extracted drawn core, CI ae08cb8
+     - extracted drawn core, CI c3ae749
 
 Supply and temperature
 ----------------------
@@ -407,7 +407,7 @@ single-bit mismatch against each stored value, in each segment, over the two pha
 On the transistor core, with the sequencer in co-simulation, the whole sequence passed at tt
 (``make selftest`` at commit b3b3b8f). Its 16 writes and first two searches gave every flag
 right at all five corners, and a cell tied to ground in word 6 was reported as word 6 at tt
-(CI ae08cb8).
+(CI c3ae749).
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +427,7 @@ Timing over mismatch
 
 The delay bench times a case 8 search of the extracted row with its extracted search-line
 drivers and pre-driver from the falling edge of ``pre``, at the 50 % crossing of each stage's
-node. At ss, 1.08 V and -20 C over 20 mismatch samples (CI ae08cb8):
+node. At ss, 1.08 V and -20 C over 20 mismatch samples (CI c3ae749):
 
 .. list-table::
    :header-rows: 1
@@ -438,38 +438,108 @@ node. At ss, 1.08 V and -20 C over 20 mismatch samples (CI ae08cb8):
      - Samples
      - Sigma
    * - ``evl`` rises (pre-driver)
-     - 0.153 ns
-     - 0.152 to 0.157 ns
-     - 1.4 ps
+     - 0.146 ns
+     - 0.145 to 0.149 ns
+     - 1.3 ps
    * - ``m1`` falls (segment 1)
-     - 0.350 ns
-     - 0.346 to 0.380 ns
-     - 7.4 ps
+     - 0.357 ns
+     - 0.350 to 0.368 ns
+     - 4.9 ps
    * - ``en3`` rises (segment 2, replica, detector)
-     - 0.975 ns
-     - 0.950 to 0.998 ns
-     - 13.8 ps
+     - 1.002 ns
+     - 0.973 to 1.031 ns
+     - 14.4 ps
    * - ``ml`` falls (match line)
-     - 1.158 ns
-     - 1.127 to 1.186 ns
-     - 16.4 ps
+     - 1.160 ns
+     - 1.135 to 1.190 ns
+     - 14.2 ps
    * - ``match`` rises (sense, latch, output)
-     - 1.370 ns
-     - 1.338 to 1.401 ns
-     - 16.7 ps
+     - 1.335 ns
+     - 1.312 to 1.364 ns
+     - 14.3 ps
 
 The replica race is held by the ``en3`` detector: in a word that mismatches in segment 2, ``nl``
-is at most 0.244 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C,
-against a threshold of the ``nl`` device of at least 0.35 V.
+is at most 0.235 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C
+(CI c3ae749), and at most 0.254 V at ff and 0.281 V at sf at 1.32 V and 85 C over 20 samples
+(``make crossings`` of the two race crossings on commit c3ae749), against a threshold of the
+``nl`` device of at least 0.35 V.
+
+Energy
+------
+
+Search energy at tt by supply group, from the search bench (64 random keys against random
+words on 16 extracted rows with the drawn search path, CI c3ae749). The pins are the energy
+that ``pre``, the keys and the write inputs take from their sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Group
+     - Energy per search
+   * - 16 word rows (``vdd_row``)
+     - 0.609 pJ
+   * - Search-line drivers (``vdd_sl``)
+     - 0.698 pJ
+   * - Write drivers, decoder and word-line drivers (``vdd_wr``)
+     - 0.003 pJ
+   * - Pre-driver with the ``evl`` and ``pch_n`` loads of every row (``vdd_pre``)
+     - 0.784 pJ
+   * - Input pins
+     - 0.059 pJ
+   * - Total
+     - 2.153 pJ
+
+Per word at tt (model calibration, CI c3ae749): 0.017 to 0.020 pJ for a word that fails the
+first segment and 0.356 to 0.560 pJ for one that passes it.
+
+Search energy of the model at each corner, pins counted (CI c3ae749): over 4096 random keys
+against random words, and for one stored address searched 64 times, as a receive filter sees
+between frames, where no search line switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Random keys
+     - Repeated key
+     - Power, random keys, 50 M searches/s
+     - Flag fall delay
+   * - tt
+     - 2.236 pJ
+     - 2.079 pJ
+     - 111.8 uW
+     - 0.366 ns
+   * - ss
+     - 1.873 pJ
+     - 1.668 pJ
+     - 93.7 uW
+     - 0.607 ns
+   * - ff
+     - 2.743 pJ
+     - 2.661 pJ
+     - 137.1 uW
+     - 0.244 ns
+   * - sf
+     - 1.801 pJ
+     - 1.646 pJ
+     - 90.0 uW
+     - 0.442 ns
+   * - fs
+     - 2.755 pJ
+     - 2.604 pJ
+     - 137.7 uW
+     - 0.321 ns
 
 Macro outline and pins
 ----------------------
 
-hawcam_core is a hard macro of 153.66 x 157.05 um (24132 um2), drawn in Magic with Metal1 to
+hawcam_core is a hard macro of 154.72 x 157.05 um (24299 um2), drawn in Magic with Metal1 to
 Metal4 and with Metal5 inside the rows. Its abstract is the LEF that Magic writes from the layout
 (``make layout`` leaves it in build/layout/hawcam_core.lef): every port on its own metal, the rest
 of the metal as obstruction, origin at the lower left corner of the outline. The sign-off tool's
-LEF check accepts it (CI ae08cb8). Coordinates below are from that corner.
+LEF check accepts it (CI c3ae749). Coordinates below are from that corner.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +573,7 @@ LEF check accepts it (CI ae08cb8). Coordinates below are from that corner.
 The bits' columns from the left edge of the array (11.86 um from the outline's left edge) are
 5.0 um wide for bits 0 to 3, 14 and 15 and 7.6 um for bits 4 to 13, with the segment
 controller's 6.2 um after bit 3, the replica's 10.5 um after bit 8 and the sense tile's
-19.1 um after bit 15. A bit's inputs lie 1.0 (``key``), 1.7 (``t_key``), 3.6 (``wr_data``) and
+20.16 um after bit 15. A bit's inputs lie 1.0 (``key``), 1.7 (``t_key``), 3.6 (``wr_data``) and
 4.3 um (``t_data``) from its column's left edge. The supply pins must all be joined to one supply
 by the chip's power grid. They are apart only so that each group's energy can be measured.
 
@@ -520,10 +590,10 @@ Area is reported only.
      - Area
      - Source
    * - hawcam_core, drawn
-     - 153.66 x 157.05 um (24132 um2)
-     - Magic layout, CI ae08cb8
+     - 154.72 x 157.05 um (24299 um2)
+     - Magic layout, CI c3ae749
    * - Word row (hawcam_row)
-     - 141.8 x 7.2 um (1021 um2), 16 in the core
+     - 142.86 x 7.2 um (1028.6 um2), 16 in the core
      - Magic layout
    * - Search-line driver (sl_driver)
      - 5.0 x 14.4 um (72 um2), or 7.6 um wide under a cam_xor bit
@@ -547,26 +617,26 @@ Plots
 .. figure:: delay_corners.png
 
    Delay from the ``pre`` pin to the match pin of a case 8 search at 1.08 V, extracted row with
-   its extracted drivers, over the corners and temperature (``make delay-sweep`` at commit e521acd).
+   its extracted drivers, over the corners and temperature (``make delay-sweep`` at commit c3ae749).
 
 .. figure:: match_line.png
 
    Match line, NOR line, ``en3`` and flag of the extracted row at tt in a case 6 search (segment 2
-   mismatched, the match line holds) and a case 8 search (CI run at commit e521acd, ``word_cases`` at tt).
+   mismatched, the match line holds) and a case 8 search (CI run at commit c3ae749, ``word_cases`` at tt).
 
 .. figure:: butterfly.png
 
-   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit e521acd, ``snm``).
+   Hold curves of the store at 1.08 V, tt, mismatch sample 1 (CI run at commit c3ae749, ``snm``).
 
 .. figure:: model_energy.png
 
-   Energy of each of 4096 random-key searches on the model at tt (CI run at commit e521acd, ``model``).
+   Energy of each of 4096 random-key searches on the model at tt (CI run at commit c3ae749, ``model``).
 
 .. figure:: hawcam_row.png
 
-   The drawn word row, 141.8 x 7.2 um.
+   The drawn word row, 142.86 x 7.2 um.
 
 .. figure:: hawcam_core.png
 
-   The drawn core, 153.66 x 157.05 um: the decoder at the left, the 16 rows, the search-line and
+   The drawn core, 154.72 x 157.05 um: the decoder at the left, the 16 rows, the search-line and
    write drivers under the bit columns and the pre-driver at the bottom left (``make plots``).

@@ -73,9 +73,12 @@ below were fixed in the plan. No limit was eased.
    * - R7
      - minor
      - A flag latch closing after ``pch_n`` fell let a case 6 word latch a false match.
-     - ``lat`` closes first, ``en3`` is forced low from ``evl``, then ``pch_n`` precharges.
-     - ``word_cases`` and ``pattern`` read every flag at the end of the following precharge, after
-       ``lat`` has closed and the match line has been precharged again.
+     - ``evl`` falls first and closes each row's latch through that row's ``evl_b``, then
+       ``pch_n`` precharges. (Until the energy work a ``lat`` trunk closed the latches and
+       ``en3`` was forced low from ``evl``; ``en3`` now falls once ``rep`` is precharged, after
+       the flag is latched.)
+     - ``word_cases`` and ``pattern`` at every corner read every flag at the end of the following
+       precharge, after the latch has closed and the match line has been precharged again.
      - yes
    * - R8
      - minor
@@ -214,7 +217,7 @@ was eased.
        are schematic with estimated wires, and there is no outline or abstract of the macro.
      - Closed by the drawn core. The search-line and write drivers, the decoder and the
        pre-driver are drawn tiles, and layout/hawcam_core.tcl assembles them with the 16 rows
-       into a 153.66 x 157.05 um macro with its LEF abstract. The main configuration simulates
+       into a 154.72 x 157.05 um macro with its LEF abstract. The main configuration simulates
        the drawn row, search-line drivers and pre-driver, and the wires between the blocks take
        the capacitance measured on the extracted core.
      - signoff/hawcam_core.toml (DRC and LVS of the core and each driver, extraction, the LEF
@@ -267,8 +270,58 @@ was eased.
      - Only the search path (row, search-line drivers, pre-driver) is listed drawn in the main
        configuration. The write path is judged drawn by the core's own short row. The search
        bench runs four decks instead of eight and the configurations run side by side. The CI
-       cost table in the README gives each bench's processor time before and after. Open: the
-       processor time is still over its budget.
-     - Not held: CI e521acd took 224.1 processor minutes and 29.4 minutes of wall time on 8
-       cores, over the 200 processor minutes allowed (README, Simulation cost)
+       cost table in the README gives each bench's processor time before and after. With the
+       drawn core alone the processor time was over its budget (CI e521acd, 224.1 minutes);
+       after the energy work, whose rows have fewer devices, it is under it.
+     - Held: CI c3ae749 took 160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
+       against 200 and 30 (README, Simulation cost)
      - yes
+   * - R23
+     - serious
+     - The controls cannot reach their target while their wires alone take about 0.43 pJ (lat,
+       evl and pch_n in every row and their trunks), and ``evl``'s footers and ``lat``'s set
+       device sit on the delay path, 19 ps from 1.40 ns.
+     - The flag latch closes on each row's own ``evl_b``; the ``lat`` trunk, its pre-driver
+       stage and each row's ``lat`` inverter are gone. The latch's pull-down and its keeper take
+       no clock, and ``evl`` no longer runs to the latch, so one row loads ``evl`` with 8.47 fF
+       at tt against 11.21 fF and 6.65 fF on ``lat`` before. The en3 detector is an inverter on
+       ``rep``, which takes the NOR's 4 um gate off ``evl_b``. Not built: the write path's gates
+       off ``evl`` in search cycles and the ``pch_n`` stages at a larger fan-out (README, Energy
+       on the drawn core).
+     - ``search`` energy by group, ``model`` at every corner (``energy_corners``), ``delay`` over
+       20 samples, ``pattern`` and ``word_cases`` at every corner, where each flag is read at the
+       end of the following precharge
+     - yes
+   * - R24
+     - serious
+     - Weaker precharge devices leave ``rep`` and ``nl`` short at ss and -20 C within the 3 ns
+       precharge of the benches, which moves the race and the delay.
+     - No precharge device was made weaker. ``rep`` keeps its precharge on ``pch_n``: precharged
+       from ``evl`` it charged through the replica into ``vg`` (failure notes).
+     - ``word_cases``, ``ml_hold`` and ``delay`` at ss
+     - yes
+   * - R25
+     - serious
+     - Narrower compare devices save little and cost the delay or the race.
+     - The compare devices stay at 1 um.
+     - ``race`` over 20 samples at five corners, ``delay`` over 20 samples
+     - yes
+   * - R26
+     - serious
+     - The segment 3 footer sat on ``evl``, so ``t0`` and ``t1`` discharged in words that had
+       already failed segment 1.
+     - The footer takes its gate from ``seg1_ok``, a static inverter on ``vg``, which falls only
+       in words that passed segment 1. ``vg`` runs to it on Metal3 over the vss rail, since a
+       Metal5 run coupled 2.57 fF to ``nl`` (failure notes).
+     - ``search`` energy by group, ``word_cases``, ``delay`` over 20 samples
+     - yes
+   * - R27
+     - minor
+     - Energy through the input pins was not counted, so a pre-driver change could move load onto
+       ``pre`` and lower the printed figure without lowering what the chip pays.
+     - The pins are a group of the search energy (the energy that ``pre``, the keys and the write
+       inputs take from the bench's sources), counted in the total that ``search_energy`` and its
+       aim and stretch rows read, and the model's calibration counts them too.
+     - ``search`` energy by group, tests energy-19 to energy-22 and drivers-10 to drivers-12
+     - yes
+

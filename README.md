@@ -39,7 +39,7 @@ by its own configuration (signoff/hawcam_core.toml).
  t_data ─────►│ wr_driver    ├─────────────►│                                       │
               │ (schematic)  │              └───────────────────────────────────────┘
               └──────────────┘
- pre ────────►┌──────────────┐ lat, evl, pch_n to every row, we_sel to the drivers
+ pre ────────►┌──────────────┐ evl, pch_n to every row, we_sel to the drivers
  test_sel ───►│ pre_driver   │
               │ (extracted)  │
               └──────────────┘
@@ -74,16 +74,17 @@ the core's t_key, t_we, t_addr, t_data and test_sel, and the core's match flags 
 
 Inputs change 1 ns after `pre` rises and never while `pre` is low. The falling edge of `pre`
 turns the precharge off through `pch_n` and then starts evaluation through `evl`. Evaluation lasts
-5 ns. At the rising edge of `pre` the pre-driver closes the flag latch (`lat`) first, then forces
-`en3` low through `evl`, and only then precharges through `pch_n`, so a flag is never latched from
-a match line that is being precharged. In a write cycle both search lines of every bit are low,
+5 ns. At the rising edge of `pre` the pre-driver lowers `evl` first, whose inverse `evl_b` in
+each row closes that row's flag latch, and only then precharges through `pch_n`, so a flag is
+never latched from a match line that is being precharged. `en3` stays high until the precharge
+has restored `rep`, in words whose flag is already latched. In a write cycle both search lines of every bit are low,
 the bit-line precharge is released and the addressed word line is high for the evaluate phase.
 The write enable for all three drivers is the selected one (`we_sel`, which is `we` or `t_we` by
 `test_sel`).
 
 ## The drawn word row
 
-The row is 141.8 um long and 7.2 um high (1021 um2). Its tiles are placed edge to edge, left to
+The row is 142.86 um long and 7.2 um high (1028.6 um2). Its tiles are placed edge to edge, left to
 right, and share the Metal1 rails (vss at the bottom, vdd at the top over the n-well ties), the
 n-well from 3.9 um up, and a band at 1.45 to 1.75 um where the chain pads of the NAND segments
 meet across tile edges. The tiles use Metal2 and below. The row draws Metal3 tracks along its
@@ -95,10 +96,11 @@ length and joins each tile to them through Metal2 landing pads. nl alone runs on
 | cam_xor | 7.6 | 6T store, two 2-stacks of 0.5 um fingers in one diffusion strip (bits 4 to 13) |
 | seg_ctrl | 6.2 | precharge of m1, nl, vg and rep, segment footers, en2 inverter and keeper |
 | replica | 10.5 | replica stack and its dummies, between bits 8 and 9 |
-| ml_sense | 19.1 | segment 3 stack, keeper, sense, flag latch, output buffer, en3 detector |
+| ml_sense | 20.16 | segment 3 stack and its footer's seg1_ok inverter, keeper, sense, flag latch, output buffer, evl_b inverter's devices and en3 detector |
 
 | track (um) | layer | net |
 |---|---|---|
+| 0.3 | Metal3 | vg from bit 13 to the sense tile's seg1_ok inverter, over the vss rail |
 | 1.0 | Metal3 | vg across segment 2, and t1 from bit 14 to the sense tile |
 | 1.6 | Metal3 | m1 from bit 0 to the controller, and t0 from bit 14 to the sense tile |
 | 2.2 | Metal5 | nl from the controller to the sense tile, one via stack a pad |
@@ -120,7 +122,7 @@ cell, and nl, rep, en3 and ml carry labels for the benches' probes.
 Magic draws the tiles and the row from one script each under layout/, run in batch by `make
 layout`. The kit's KLayout deck (through `signoff run signoff/hawcam_row.toml`) finds no DRC
 error, and netgen matches the layout against the row netlist, which has no wire loads of its
-own. The extracted row holds 252.2 fF of wiring capacitance (signoff's `hawcam_row.wiring_fF`,
+own. The extracted row holds 251.9 fF of wiring capacitance (signoff's `hawcam_row.wiring_fF`,
 from the CI run named below). doc/hawcam_row.png shows the whole row and
 doc/hawcam_row_detail.png bits 3 to 5 with the controller, both made by `make plots` from the
 built GDS.
@@ -136,12 +138,12 @@ controller's column. In core coordinates, with the array's lower left corner at 
 
 | block | x (um) | y (um) | tile size (um) |
 |---|---|---|---|
-| 16 word rows | 0 to 141.8 | 0 to 115.2 | 141.8 x 7.2 each |
+| 16 word rows | 0 to 142.86 | 0 to 115.2 | 142.86 x 7.2 each |
 | sl_driver, one a bit | under the bit | -14.4 to 0 | 5.0 or 7.6 x 14.4 |
 | wr_driver, one a bit | under the bit | -34.0 to -14.4 | 5.0 or 7.6 x 19.6 |
 | wl_driver (16 slices and the predecode) | -11.86 to -1.0 | -36.0 to 115.2 | 10.86 x 151.2 |
 | pre_driver | 0 to 26.2 | -41.85 to -34.0 | 26.2 x 7.85 |
-| macro outline | -11.86 to 141.8 | -41.85 to 115.2 | 153.66 x 157.05 (24132 um2) |
+| macro outline | -11.86 to 142.86 | -41.85 to 115.2 | 154.72 x 157.05 (24299 um2) |
 
 Each tile is one Magic script under layout/, drawn on the row's frame conventions with Metal2
 and below. The driver tiles under a cam_xor bit are the same devices as under a cam_xnor bit, on
@@ -153,8 +155,8 @@ three rows of the frame at the 5.0 um pitch, so it is 19.6 um tall.
 | bit lines through the search-line driver | Metal2 | each write driver's bl and blb up to the array |
 | per-bit inputs from the bottom edge | Metal4 | key, t_key, wr_data and t_data of each bit, each to its driver's pad |
 | buses along the drivers | Metal3 | test_sel and we_sel to every driver, evl to every write driver and, over the predecode, to the decoder |
-| controller's column | Metal2 | evl and pch_n straight up from the pre-driver to the controller's trunks in every row, test_sel, we_sel and lat up to their buses and trunk |
-| trunks under bits 4 to 15 | Metal3 | lat, evl and pch_n to the sense column, then up its lat line and its evl and pch_n trunks |
+| controller's column | Metal2 | evl and pch_n straight up from the pre-driver to the controller's trunks in every row, test_sel and we_sel up to their buses |
+| trunks under bits 4 to 15 | Metal3 | evl and pch_n to the sense column, then up its evl and pch_n trunks |
 | word lines | Metal3 | across the 1 um gap from each decoder slice to its row's track |
 | match flags | Metal3 | from each sense tile to the right edge |
 | supply straps | Metal4 | vss and vdd_row over bits 1, 6, 11 and 2, 7, 12 on every shared rail, and vdd_sl, vdd_wr and vss in the replica's and the sense tile's columns under the array |
@@ -181,14 +183,15 @@ bench simulates them extracted, with each device's fingers merged. The core netl
 wiring capacitance of the extracted core, less what the extracted row, search-line driver and
 pre-driver already carry on their own ports (meas/core_wires.tcl, build/core_wires.txt, made by
 `make netlists`). The row benches load their pre-driver and search lines with the same wires.
-Before the core was drawn these wires were estimated at 0.2 fF/um:
+Before the core was drawn these wires were estimated at 0.2 fF/um. The measured figures are
+those of CI c3ae749 (build/core_wires.txt):
 
 | net | estimated (fF) | measured (fF) | where the wire runs |
 |---|---|---|---|
-| evl | 28.0 | 62.9 | controller's column, trunk to the sense column, and the bus to the 16 write drivers and the decoder |
-| pch_n | 28.0 | 17.5 | controller's column and trunk |
-| lat | 24.0 | 16.8 | controller's column and trunk |
-| we_sel, test_sel | none | 59.0, 79.7 | buses along the drivers |
+| evl | 28.0 | 60.1 | controller's column, trunk to the sense column, and the bus to the 16 write drivers and the decoder |
+| pch_n | 28.0 | 17.3 | controller's column and trunk |
+| lat | 24.0 | 16.8, until the flag latch moved onto each row's evl_b | controller's column and trunk, now removed |
+| we_sel, test_sel | none | 58.7, 79.4 | buses along the drivers |
 | sl, slb (each bit) | 2.0 | 0.54 to 0.82, 0 to 0.18 | the driver abuts the array |
 | bl, blb (each bit) | 2.0 | 4.9 to 6.3 | through the search-line driver |
 | wl (each row) | 1.0 | 2.5 to 3.0 | decoder slice and the gap |
@@ -233,26 +236,35 @@ the transistors:
 5. The model searches 4096 random keys against 16 random words and prints its mean energy per
    search and its power at 50 M searches/s, and writes every search's energy for the datasheet.
 
-The model books no energy for a flag that falls (0.018 pJ a flag at tt), and it gives a case 8
-flag that was already high the same rise delay as one that was low (0.7628 against 0.7639 ns at
-tt). Both were measured in the calibration at commit b3b3b8f and left out.
+The model books no energy for a flag that falls (0.018 pJ a flag at tt, the calibration's flag
+fall read from the row deck of CI c3ae749 by meas/model_calibration.tcl outside the bench), and
+it gives a case 8 flag that was already high the same rise delay as one that was low (0.7590
+against a mean of 0.7658 ns at tt in that run).
 
-The figures below come from CI ae08cb8, with the drawn and extracted search-line drivers and
+The calibration takes that flag fall as the glitch cycle's evaluate phase less that of the rise
+cycle just before it, which has the same word, key and flag rise. Each cycle's energy window
+holds the precharge that follows it, and that precharge also charges the chain nodes that the
+next key opens, so the eight rise cycles of one deck lie up to 0.1 pJ apart at ss. Taken
+against their mean, as first written, the flag fall came out larger than a whole case 1 cycle at
+ss (see doc/failures.rst).
+
+The figures below come from CI c3ae749, with the drawn and extracted search-line drivers and
 pre-driver and the wires measured on the extracted core. The rise and fall delays are the
 calibrated ones, from the `pre` pin to the match pin with 15 fF, at each corner's own supply and
-temperature. The transistor search energy at tt is 2.584 pJ (`search`, 64 keys).
+temperature. The transistor search energy at tt is 2.153 pJ (`search`, 64 keys).
 
-| corner | one row's load on lat, evl, pch_n (fF) | flag rise (ns) | flag fall (ns) | delay error | model energy per search | model power at 50 M searches/s |
+| corner | one row's load on evl, pch_n (fF) | flag rise (ns) | flag fall (ns) | delay error | model energy per search | model power at 50 M searches/s |
 |---|---|---|---|---|---|---|
-| tt | 6.62, 11.21, 9.52 | 0.778 | 0.482 | 5.77 % | 2.63 pJ | 131.7 uW |
-| ss | 6.06, 10.56, 9.14 | 1.305 | 0.799 | 3.50 % | 2.50 pJ | 125.2 uW |
-| ff | 6.82, 11.82, 9.72 | 0.568 | 0.315 | 5.36 % | 3.25 pJ | 162.3 uW |
-| sf | 6.70, 10.77, 9.48 | 1.028 | 0.585 | 4.46 % | 2.23 pJ | 111.6 uW |
-| fs | 7.14, 11.59, 9.48 | 0.672 | 0.427 | 5.58 % | 3.26 pJ | 163.2 uW |
+| tt | 8.47, 9.42 | 0.766 | 0.366 | 4.12 % | 2.236 pJ | 111.8 uW |
+| ss | 8.12, 9.04 | 1.273 | 0.607 | 4.34 % | 1.873 pJ | 93.7 uW |
+| ff | 8.79, 9.60 | 0.549 | 0.244 | 5.78 % | 2.743 pJ | 137.1 uW |
+| sf | 8.28, 9.38 | 1.026 | 0.442 | 3.86 % | 1.801 pJ | 90.0 uW |
+| fs | 8.61, 9.37 | 0.653 | 0.321 | 4.90 % | 2.755 pJ | 137.7 uW |
 
 The worst error is always a rise, because the rise delay of a row depends a little on the state
-its match line was left in by the previous search (0.754 to 0.780 ns at tt at commit b3b3b8f),
-and the model uses their mean.
+its match line was left in by the previous search (0.758 to 0.784 ns at tt in the same run), and
+the model uses their mean. The model also prints `repeat_energy_pj`, the energy of one stored
+address searched 64 times (see Energy on the drawn core).
 
 ## Test sequencer
 
@@ -331,10 +343,9 @@ every own value and every flipped bit, and passes on a clean core.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit ae08cb8 (CI
-ae08cb8), in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and
-signoff/hawcam_core.toml all ended with SIGNOFF PASS. The clean-clone run at commit e521acd
-gave every figure the same. The rows that the specification sets on
+Every figure below comes from the clean-clone CI run of `make check` at commit c3ae749 (CI
+c3ae749), in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and
+signoff/hawcam_core.toml all ended with SIGNOFF PASS. The rows that the specification sets on
 the extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
 device's fingers merged into one, with the drawn and extracted search-line drivers and
 pre-driver. The array rows simulate 16 such rows with those drivers, the schematic write and
@@ -346,28 +357,29 @@ samples of each row is given.
 |---|---|---|---|---|
 | wrong flags over the eight segment cases (row, 5 corners) | at most 0 | 0 | every corner | extracted row |
 | same, the row's own configuration (tt, ss, ff) | at most 0 | 0 | every corner | extracted row |
-| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.370 ns | ss, -20 C (1.328 ns at 85 C) | extracted row with extracted drivers |
-| same delay, stretch | at most 0.8 ns | 1.370 ns, missed | ss, -20 C | extracted row with extracted drivers |
-| same delay at ss, 1.08 V, -20 C in every one of 20 mismatch samples (project's own, `delay_slow_mismatch`) | at most 1.5 ns | 1.401 ns | sample 4 | extracted row with extracted drivers |
-| same, worst sample (project's aim) | at most 1.4 ns | 1.401 ns, missed | sample 4 | extracted row with extracted drivers |
-| same, without mismatch (project's aim) | at most 1.3 ns | 1.370 ns, missed | ss, -20 C | extracted row with extracted drivers |
-| lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.840 V, missed | ss, -20 C | extracted row with extracted drivers |
-| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.022 V | ff, sample 12 | extracted row with extracted pre-driver |
-| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.244 V | sf, sample 7 | extracted row with extracted pre-driver |
-| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.037 V | sample 1 | extracted row with extracted pre-driver |
+| delay from evaluate edge to match flag at 1.08 V | at most 1.5 ns | 1.335 ns | ss, -20 C (1.314 ns at 85 C) | extracted row with extracted drivers |
+| same delay, stretch | at most 0.8 ns | 1.335 ns, missed | ss, -20 C | extracted row with extracted drivers |
+| same delay at ss, 1.08 V, -20 C in every one of 20 mismatch samples (project's own, `delay_slow_mismatch`) | at most 1.5 ns | 1.364 ns | sample 18 | extracted row with extracted drivers |
+| same, worst sample (project's aim) | at most 1.4 ns | 1.364 ns, met | sample 18 | extracted row with extracted drivers |
+| same, without mismatch (project's aim) | at most 1.3 ns | 1.335 ns, missed | ss, -20 C | extracted row with extracted drivers |
+| lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.899 V, missed | ss, -20 C | extracted row with extracted drivers |
+| lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.006 V | fs, sample 10 | extracted row with extracted pre-driver |
+| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.235 V | sf, sample 7 | extracted row with extracted pre-driver |
+| same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.016 V | sample 10 | extracted row with extracted pre-driver |
 | wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, drivers as the diagram names them |
 | same, every corner | at most 0 | 0 | every corner | 16 extracted rows, drivers as the diagram names them |
 | hold noise margin at 1.08 V (5 corners, 20 samples) | at least 180 mV | 387 mV | ff, sample 12 | schematic cell |
-| search energy, 64 random keys against random data | at most 3 pJ | 2.584 pJ | tt | 16 extracted rows, drivers as the diagram names them |
-| same, project's aim | at most 2.0 pJ | 2.584 pJ, missed | tt | same |
-| same, stretch | at most 1.5 pJ | 2.584 pJ, missed | tt | same |
-| total power with leakage at 50 M searches/s | at most 300 uW | 129.2 uW | tt | same |
+| search energy, 64 random keys against random data, pins counted | at most 3 pJ | 2.153 pJ | tt | 16 extracted rows, drivers as the diagram names them |
+| same, project's aim | at most 2.0 pJ | 2.153 pJ, missed | tt | same |
+| same, stretch | at most 1.5 pJ | 2.153 pJ, missed | tt | same |
+| total power with leakage at 50 M searches/s | at most 300 uW | 107.7 uW | tt | same |
+| model's search energy, 4096 random keys against random words, pins counted, every corner (project's own, `energy_corners`) | at most 3.0 pJ | 2.755 pJ | fs | model calibrated on 16 extracted rows |
 | drawn row DRC errors and LVS | 0 and a match | 0 and a match | | drawn row |
 | drawn core DRC errors and LVS, and each driver alone | 0 and a match | 0 and a match | | drawn core and drivers |
 | drawn core's abstract against its layout (LEF check) | accepted | accepted | | LEF written by Magic |
 | wrong flags of two back-to-back writes and four searches among case 6 neighbours (project's own, `core_cases`, tt, ss, ff) | at most 0 | 0 | every corner | extracted drawn core |
-| core area and wiring (reported) | | 24132 um2, 5351 fF | | drawn core |
-| model search delay against the transistors (5 corners) | at most 15 % | 5.77 % | tt | model against 16 extracted rows |
+| core area and wiring (reported) | | 24299 um2, 5337 fF | | drawn core |
+| model search delay against the transistors (5 corners) | at most 15 % | 5.78 % | ff | model against 16 extracted rows |
 | failed checks of the test-mode bench | 0 | 0 | | sequencer RTL around the model |
 | unknown test-mode outputs after reset | 0 | 0 | | sequencer RTL |
 | routing and DRC violations of the sequencer | 0 | 0 | | routed sequencer |
@@ -376,68 +388,110 @@ samples of each row is given.
 | wrong flags of the self-test on transistors (project's own, 5 corners) | 0 | 0 | every corner | sequencer with 16 extracted rows |
 | word latched by the self-test with a broken cell (project's own, tt) | word 6 | word 6 | tt | sequencer with 16 extracted rows |
 
-The delay at ss, 1.08 V, -20 C was 1.381 ns nominal and 1.402 ns in the worst sample on the
-schematic drivers with estimated wires (CI dece9b3). On the drawn search-line drivers and
-pre-driver with the measured wires it is 1.370 and 1.401 ns, so drawing the core took no delay:
-`evl` rises 14 ps sooner (0.153 against 0.167 ns), because the drawn pre-driver's shared
-diffusions carry less junction than the schematic's contacted default, although its measured wire
-(62.9 fF) is more than twice the estimate. The row benches load the pre-driver with the other
-rows and this wire, but not with the write path's 23 um of gate on `evl` (16 write drivers and
-the decoder's `en_n` gate). With 25 fF more on `evl` the nominal delay was 1.376 ns (one ngspice
-run of the delay deck of CI ae08cb8 at ss, -20 C outside signoff, not kept).
+The drawn core left the delay at ss, 1.08 V, -20 C at 1.370 ns nominal and 1.401 ns in the worst
+of 20 samples (CI ae08cb8). The energy work below brought it to 1.335 and 1.364 ns, so the aim of
+1.40 ns over mismatch is now met and that of 1.30 ns nominal is missed by 35 ps. The row benches
+load the pre-driver with the other rows and the measured wire, but not with the write path's
+23 um of gate on `evl` (16 write drivers and the decoder's `en_n` gate). With 25 fF more on
+`evl` the nominal delay was 6 ps higher (one ngspice run of the delay deck of CI ae08cb8 at ss,
+-20 C outside signoff, not kept; not run again since).
 
 The stretch rows and the project's aims gate nothing. signoff/pending holds no row and no part
 of the design.
 
 `ml_hold` also prints the highest level of nl at the moment en3 crosses half supply in every
 case 6 search, where nl must already have turned the match-line stack's nl device off. Over the
-20 samples of the same run it is 0.209 V at tt, 0.192 V at ss, 0.223 V at ff, 0.244 V at sf and
-0.175 V at fs, against constant-current thresholds of that device (100 nA times W/L at 50 mV
-drain voltage, from a DC sweep of the device alone at 85 C, run once in ngspice outside the
-benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row `race` holds it to 0.30 V,
-50 mV under the lowest of them, and reads it from the same runs.
+20 samples of the same run it is 0.200 V at tt, 0.183 V at ss, 0.207 V at ff, 0.235 V at sf and
+0.173 V at fs (0.149 V at ss and -20 C), against constant-current thresholds of that device
+(100 nA times W/L at 50 mV drain voltage, from a DC sweep of the device alone at 85 C, run once
+in ngspice outside the benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row
+`race` holds it to 0.30 V, 50 mV under the lowest of them, and reads it from the same runs.
 
 ### Margin over mismatch
 
 The delay bench prints the time of each stage from the falling edge of `pre`, at the 50 % crossing
 of each node, and the lowest nl of the matching word before its flag rises. At ss, 1.08 V and
--20 C, on the extracted row with its extracted search-line drivers and pre-driver, in the same
-CI run:
+-20 C, on the extracted row with its extracted search-line drivers and pre-driver, in CI c3ae749:
 
 | stage | node and edge | nominal (ns) | 20 samples (ns) | sigma (ps) |
 |---|---|---|---|---|
-| pre-driver | evl rises | 0.153 | 0.152 to 0.157 | 1.4 |
-| segment 1 | m1 falls | 0.350 | 0.346 to 0.380 | 7.4 |
-| segment 2, replica and en3 detector | en3 rises | 0.975 | 0.950 to 0.998 | 13.8 |
-| match line | ml falls | 1.158 | 1.127 to 1.186 | 16.4 |
-| sense, flag latch and output | match rises | 1.370 | 1.338 to 1.401 | 16.7 |
-| lowest nl before the flag | | 0.840 V | 0.837 to 0.870 V | 9 mV |
+| pre-driver | evl rises | 0.146 | 0.145 to 0.149 | 1.3 |
+| segment 1 | m1 falls | 0.357 | 0.350 to 0.368 | 4.9 |
+| segment 2, replica and en3 detector | en3 rises | 1.002 | 0.973 to 1.031 | 14.4 |
+| match line | ml falls | 1.160 | 1.135 to 1.190 | 14.2 |
+| sense, flag latch and output | match rises | 1.335 | 1.312 to 1.364 | 14.3 |
+| lowest nl before the flag | | 0.899 V | 0.897 to 0.901 V | 0.9 mV |
 
-With the schematic drivers and estimated wires the same bench gave 0.167, 0.361, 0.986, 1.169
-and 1.381 ns nominal and 1.346 to 1.402 ns over the samples (CI dece9b3). Before nl left Metal3 the same bench gave 1.462 ns nominal and 1.398 to 1.533 ns over the 20
-samples (sigma 35 ps), with nl down to 0.71 V (`signoff sim` on the row of commit e2ac891, not
-kept). Most of the spread is now in the replica and the en3 detector, which wait for rep to
-fall near 0.3 V. nl still falls by 0.24 V in a matching word. The rest of its coupling to vg and
-to the segment 2 stack nodes lies inside the cam_xor tiles. The aims of 1.30 ns nominal and
-1.40 ns in the worst sample are missed by 70 and 1 ps. A chain device of 2 um in cam_xnor
+When the core was drawn the same bench gave 0.153, 0.350, 0.975, 1.158 and 1.370 ns nominal,
+1.338 to 1.401 ns over the samples and nl down to 0.840 V (CI ae08cb8). The evl edge is 7 ps
+sooner, because each row loads evl with 8.47 fF in place of 11.21 fF. en3 rises 27 ps later,
+and the flag rises 175 ps after ml falls in place of 212 ps, because the flag latch's pull-down
+is one device in place of two in series and sense drives 0.75 um less gate. nl stays 59 mV
+higher. The step came with the en3 detector's change (0.900 V in the runs of its failure notes),
+and its cause was not analysed. Before nl left Metal3 the bench
+gave 1.462 ns nominal and 1.398 to 1.533 ns over the 20 samples (sigma 35 ps), with nl down to
+0.71 V (`signoff sim` on the row of commit e2ac891, not kept). A chain device of 2 um in cam_xnor
 brought the nominal delay to 1.245 ns but raised the search energy to 2.73 pJ, and was not kept
 (see doc/failures.rst).
 
-The search bench feeds four groups of the core from supplies of their own and prints each
-group's energy per search, in the same CI run at tt:
+### Energy on the drawn core
 
-| group | energy (pJ) |
-|---|---|
-| 16 word rows | 0.810 |
-| search-line drivers | 0.701 |
-| write drivers, decoder and word-line drivers | 0.002 |
-| pre-driver with the lat, evl and pch_n loads of every row | 1.072 |
-| total | 2.584 |
+The search bench feeds four groups of the core from supplies of their own and counts the pins
+as a fifth group: the energy that `pre`, the 16 keys and the write inputs take from the bench's
+sources over the same searches, each source's current times its own voltage, integrated over
+every counted search (meas/energy.tcl). The pins count in the total that `search_energy` and its
+aim and stretch rows read. At tt, before the energy work (`signoff sim` of `search` on commit
+99ca66a, the drawn core with the pins counted, not kept) and after it (CI c3ae749):
 
-With the schematic drivers and estimated wires the groups were 0.812, 0.696, 0.002 and
-1.072 pJ (2.581 pJ, CI dece9b3, in eight decks). The pre-driver's group holds the control nets,
-which switch in every row at every search, and is the largest. Its evl pull-down was halved to
-4 um, which took 0.03 pJ off the total.
+| group | before (pJ) | after (pJ) |
+|---|---|---|
+| 16 word rows | 0.810 | 0.609 |
+| search-line drivers | 0.701 | 0.698 |
+| write drivers, decoder and word-line drivers | 0.002 | 0.003 |
+| pre-driver with the evl and pch_n loads of every row (and lat before) | 1.072 | 0.784 |
+| pins | 0.059 | 0.059 |
+| total | 2.643 | 2.153 |
+
+Three changes took the 0.49 pJ, each drawn again in its tile (DRC zero, LVS matched):
+
+- The segment 3 footer takes its gate from `seg1_ok`, an inverter on `vg` in the sense tile,
+  in place of `evl`, so t0 and t1 discharge only in words that passed segment 1.
+- The flag latch closes on each row's own `evl_b`. The `lat` trunk, its pre-driver stage and
+  each row's `lat` inverter are gone. The latch's pull-down (sense) needs no clock, because sense
+  rises only while en3 is high, and en3 only while the row evaluates; its keeper needs none
+  either, so `evl` no longer runs to the latch. The latch's pull-up devices are 0.75 um.
+- The en3 detector is an inverter on `rep` (2 um pull-up, as strong as the two 4 um devices in
+  series that it replaces), which takes 4.3 um of gate off every row's `evl_b`. en3 now stays
+  high from the fall of `evl` until `pch_n` has precharged `rep`, after the flag is latched.
+
+Not built, with the reason: the write path's gates off `evl` in search cycles (60.1 fF of
+measured wire and 23 um of gate a search, about 0.1 pJ at tt estimated from those capacitances,
+which needs a select in the pre-driver and a change in all 16 write drivers and the decoder),
+and the `pch_n` stages at a larger fan-out (their 18.5 um of gate, about 0.04 pJ at tt
+estimated the same way). The control trunks already run once a row, on Metal4 over the sense
+tile, and were not moved. No precharge device was made weaker and
+the compare devices stay at 1 um. Tried and left out, in doc/failures.rst: `rep` precharged from
+`evl`, and the en3 pull-up at 4 um.
+
+Per word, from the model's calibration at tt in the same run: a word that fails segment 1 takes
+0.017 to 0.020 pJ a search (cases 1 to 4), and a word that passes it 0.356 to 0.560 pJ (cases 5
+to 8). The search bench's 64 keys against its 16 words give 966 word-searches in cases 1 to 4
+and 58 in cases 5 to 8, 0.91 passing words a search. The pre-driver's group is the controls of
+all 16 rows: one row loads `evl` with 8.47 fF and `pch_n` with 9.42 fF at tt, and the core adds
+60.1 and 17.3 fF of wire.
+
+The model's random-key energy and the energy of one stored address searched 64 times, as a
+receive filter sees between frames (no search line switches), at each corner in the same run:
+
+| corner | random keys (pJ) | repeated key (pJ) |
+|---|---|---|
+| tt | 2.236 | 2.079 |
+| ss | 1.873 | 1.668 |
+| ff | 2.743 | 2.661 |
+| sf | 1.801 | 1.646 |
+| fs | 2.755 | 2.604 |
+
+At tt the model gives 2.236 pJ against 2.153 pJ from the transistors (`search`), 3.9 % over.
 
 The search bench starts its four decks with the 16 words already in the cells and does not
 count the first search of each deck, which starts from rest. The writes are shown by `pattern`,
@@ -466,8 +520,14 @@ and the script now runs it at the ff crossing only.
 | fast and hot at high supply | ff, 1.32 V, 85 C | | | 1.249 V | 0.255 V | | | | |
 | sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 | not run |
 
-Every row held at every crossing that ran. nl stays at least 95 mV under the nl device's
-threshold at ff, 1.32 V and 85 C (0.35 V), and 150 mV under it at sf there (0.44 V). Before the
+Every row held at every crossing that ran. The design changes of the energy work (the segment 3
+footer, the flag latch on `evl_b` and the en3 detector on `rep`) came after that run, and only
+the two race crossings at 1.32 V were run again, on commit c3ae749 with `tclsh gen/crossings.tcl
+8 race_fast_high_hot race_sf_high_hot` (2.6 minutes of wall time, 17.4 processor minutes): nl
+at the en3 rise is at most 0.254 V at ff and 0.281 V at sf over 20 samples, with the lowest
+match line 1.228 and 1.233 V. The other crossings were not run on that design. nl stays at least
+96 mV under the nl device's threshold at ff, 1.32 V and 85 C (0.35 V), and 159 mV under it at sf
+there (0.44 V). Before the
 en3 detector was made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings`
 at commit b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its
 20 samples with a time step too small at the `pre` pin (commit cef612d). The row benches shunt
@@ -534,63 +594,56 @@ make check           # netlists, layout and benches, signoff run on each configu
 | fault | configuration | patch | caught by |
 |---|---|---|---|
 | the two segment 3 cells take their search lines crossed, in the netlist and the layout's labels alike | hawcam | tests/faults/crossed_search_lines.patch | word_cases |
-| the output PMOS of the evl driver is 3.2 um wide instead of 32 um in the schematic and the drawn tile alike, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.841 ns at ss and -20 C, against 1.370 ns without it) |
+| the output PMOS of the evl driver is 3.2 um wide instead of 32 um in the schematic and the drawn tile alike, which slows every flag and the model's calibrated rise | hawcam | tests/faults/weak_evl_driver.patch | delay_slow (1.723 ns at ss and -20 C, against 1.335 ns without it) |
 | the sequencer loads fail_addr at every failing search, not only at the first | hawcam | tests/faults/last_failure_latched.patch | logic_bench (126 failed checks) |
 | the Via1 that takes t1 off the chain pad between bits 14 and 15 is left out | hawcam_row | tests/faults/dropped_t1_via.patch | LVS |
 | the core passes only bl up through the search-line drivers, so every column's blb is open between its write driver and the array | hawcam_core | tests/faults/core_blb_open.patch | LVS |
 
-All five were caught in CI ae08cb8, which gave the figures in brackets. The crossed search lines
+All five were caught in CI c3ae749, which gave the figures in brackets. The crossed search lines
 are rebuilt into the row alone, because the drawn core joins its columns by metal and its own
 comparison would refuse the patched schematic before any bench ran.
 
 ## Simulation cost
 
-The CI cost of each bench, before the core was drawn and after. The command benches' figures
-are the processor time of their ngspice decks (the shell's `times` after each deck). The plain
-decks' figures are the sum of each run's wall time, from the first to the last file of its
-folder, which includes time spent waiting for a core while the machine is oversubscribed, so they
-overstate the processor time. The totals are those of `make check` (user and system time of
-`/usr/bin/time`).
+The CI cost of each bench, before the core was drawn, after it, and after the energy work. The
+command benches' figures are the processor time of their ngspice decks (the shell's `times`
+after each deck). The plain decks' figures, and the self-test's, are the sum of each run's wall
+time, from the first to the last file of its folder, which includes time spent waiting for a core
+while the machine is oversubscribed, so they overstate the processor time. The totals are those
+of `make check` (user and system time of `/usr/bin/time`).
 
-| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI e521acd (min) |
-|---|---|---|---|---|
-| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | 62.7 |
-| pattern | 10 decks | 50.4 | 57.9 | 56.7 |
-| selftest and selftest_fault | 6 | 37.7 | 41.8 | 44.9 |
-| search | 8 decks, then 4 | 32.2 | 27.6 | 25.6 |
-| model | 20 decks | 15.6 | 18.5 | 17.3 |
-| delay | 22 | 10.0 | 10.1 | 11.7 |
-| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | 4.9 |
-| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | 1.7 |
-| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | 13.1 |
-| whole `make check`, processor time | | 200.5 | 227.1 | 224.1 |
-| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | 29.4 |
+| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI e521acd (min) | CI c3ae749 (min) |
+|---|---|---|---|---|---|
+| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | 62.7 | 49.9 |
+| pattern | 10 decks | 50.4 | 57.9 | 56.7 | 39.9 |
+| selftest and selftest_fault | 6 | 37.7 | 41.8 | 44.9 | 31.0 |
+| search | 8 decks, then 4 | 32.2 | 27.6 | 25.6 | 16.6 |
+| model | 20 decks | 15.6 | 18.5 | 17.3 | 11.3 |
+| delay | 22 | 10.0 | 10.1 | 11.7 | 7.7 |
+| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | 4.9 | 4.1 |
+| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | 1.7 | 1.4 (word_cases runs) |
+| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | 13.1 | 9.2 |
+| whole `make check`, processor time | | 200.5 | 227.1 | 224.1 | 160.9 |
+| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | 29.4 | 21.0 |
 
 CI ebba3a1 is a clean-clone run of the commit before the core was drawn, made to measure the
-benches first (1610.0 s wall, 11970.6 s user and 56.8 s system). The core adds its own
-configuration (DRC, LVS and extraction of the core and of each driver, the LEF check, `core_cases`
-at three corners and its fault), the drawn search-line drivers and pre-driver in every bench, and
-the extraction of the core in the build. Against that, the search bench runs four decks of 16
-keys instead of eight of eight, which saves four uncounted opening searches, the faults of the
-main configuration rebuild only what their patch touches, and the three configurations run side
-by side, so that the short ones fill the cores that the main one leaves idle at its end.
+benches first (1610.0 s wall, 11970.6 s user and 56.8 s system). CI e521acd is the clean-clone
+run of the drawn core (1765.7 s wall, 13387.3 s user and 60.3 s system): green, but over the
+budget of 200 processor minutes. CI c3ae749 is the clean-clone run (`CI=true`, empty HOME) of
+the energy work (1262.6 s wall, 9601.5 s user and 51.7 s system), green, with the three
+configurations SIGNOFF PASS: 160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
+39 minutes and 9 minutes under the budget. With the 10 % that whole-run figures vary on one
+commit here (192.6 to 211.8 minutes for the same benches before the core was drawn), it stays
+under 180 processor minutes. A 2-core machine would need about 80 minutes for the processor time
+alone, inside the 2 hours at which CI stops; that is an estimate from these figures and was not
+run.
 
-The same decks take very different processor time from run to run on this machine: the ten
-pattern decks took 48.1 minutes in a clean-clone run at af6e1e3 (whose flow bench failed on
-make's job server, since fixed) and 57.9 minutes at ae08cb8, with the same netlists. The check
-does not hold 200 processor minutes and 30 minutes of wall time in every run.
-
-CI e521acd is the clean-clone run of the last commit that changes what CI runs (1765.7 s wall,
-13387.3 s user and 60.3 s system), green, with the three configurations SIGNOFF PASS and every
-figure the same as in CI ae08cb8. It took 224.1 processor minutes, over the 200 allowed, and
-29.4 minutes of wall time, under 30. The budget of 200 processor minutes is not held with the
-drawn core. The core's own configuration adds about 15 minutes (its `core_cases` runs take
-13.1 minutes of wall time summed over the three corners), and the benches that both runs share
-took 11 to 19 % more processor time than in CI ebba3a1 (pattern 56.7 against 50.4 minutes),
-although the two pattern decks at tt, run alone on the drawn drivers, took 259 and 273 s
-against 287 s before (`signoff sim`, not kept). The three configurations running side by side
-may account for part of it, and that was not measured apart. No row was eased to fit the
-budget.
+The benches got cheaper without any deck being cut: every row has fewer devices and nodes (the
+`lat` inverter, the en3 detector's NOR input and the latch's clocked pull-down and keeper clock
+are gone: 208 devices a row after the finger merge, 211 before), the core decks skip the plain Newton steps of
+their operating point (`noopiter`, which gave byte-identical records of a pattern deck at tt),
+and the row decks start every cell at 0. How much each of these took was not measured apart,
+and part of the drop may be the machine's own spread.
 
 Cheaper decks were tried and not kept, because each moved a figure that the bench reads: the
 delay deck without its opening write (12 ps less delay, see doc/failures.rst), the delay deck at
@@ -603,5 +656,5 @@ an earlier `signoff sim`, outside signoff, not kept.
 The long command benches come first in signoff/hawcam.toml, so that they start early and the
 many short row runs fill the cores at the end. Each command bench runs its decks side by side,
 each on one thread in its own folder. The core decks simulate the extracted rows with each
-device's fingers merged, 211 devices a row against 348 in Magic's netlist, which makes them about
-a quarter faster. A 2-core machine needs about 2 hours for the whole check.
+device's fingers merged, 208 devices a row against 345 in Magic's netlist, which makes them about
+a quarter faster.

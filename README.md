@@ -632,9 +632,11 @@ run of the drawn core (1765.7 s wall, 13387.3 s user and 60.3 s system): green, 
 budget of 200 processor minutes. CI c3ae749 is the clean-clone run (`CI=true`, empty HOME) of
 the energy work (1262.6 s wall, 9601.5 s user and 51.7 s system), green, with the three
 configurations SIGNOFF PASS: 160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
-39 minutes and 9 minutes under the budget. With the 10 % that whole-run figures vary on one
-commit here (192.6 to 211.8 minutes for the same benches before the core was drawn), it stays
-under 180 processor minutes. A 2-core machine would need about 80 minutes for the processor time
+39 minutes and 9 minutes under the budget. A second clean-clone run at b441303, which changes
+only the documents, gave every figure the same in 172.5 processor minutes and 22.6 minutes of
+wall time (1358.8 s wall, 10293.7 s user and 58.4 s system), 7 % more on the same benches. With
+the 10 % that whole-run figures vary on one commit here (192.6 to 211.8 minutes for the same
+benches before the core was drawn), it stays under 190 processor minutes. A 2-core machine would need about 80 minutes for the processor time
 alone, inside the 2 hours at which CI stops; that is an estimate from these figures and was not
 run.
 

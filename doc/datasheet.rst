@@ -164,13 +164,13 @@ shows a short low pulse on its flag after the second falling edge of ``pre``.
      - 
      - 1.335
      - ns
-     - ss, 1.08 V, -20 C, extracted row with its extracted drivers, 15 fF (1.364 ns in the worst of 20 mismatch samples), CI c3ae749
+     - ss, 1.08 V, -20 C, extracted row with its extracted drivers, fingers merged, 15 fF (1.364 ns in the worst of 20 mismatch samples), CI c3ae749. The whole core gives up to 1.445 ns merged and 1.614 ns with every finger a device of its own, over the limit (see Figures)
    * - same, typical
      - tPD
      - 
      - 0.766
      - ns
-     - tt, 1.20 V, 27 C, model calibration, CI c3ae749
+     - tt, 1.20 V, 27 C, model calibration, fingers merged, CI c3ae749. The whole core gives 0.76 to 0.83 ns merged and 0.85 to 0.93 ns with every finger a device of its own (see Figures)
    * - ``pre`` falling to ``match`` falling, flag that was high
      - tFALL
      - 
@@ -193,16 +193,26 @@ shows a short low pulse on its flag after the second falling edge of ``pre``.
 Figures
 -------
 
-Every figure of the specification is given with its limit, its value, the view it comes from
-and the run that made it. "CI c3ae749" is the clean-clone CI run of ``make check`` at commit
-c3ae749, whose three sign-off runs all ended with SIGNOFF PASS. The extracted row is Magic's
-extraction of the drawn row (capacitance only, fingers of each device merged), simulated with
-the drawn and extracted search-line drivers and pre-driver. The array figures simulate 16 such
-rows with those drivers, the schematic write and word-line drivers, and the wires between the
-blocks measured on the extracted core. The drawn core is Magic's flat extraction of the whole
-macro. The schematic view is the xschem cell with kit junction areas. The model view is the
-real-number model calibrated at the same corner. The value is the worst over the corners,
-temperatures and mismatch samples that the row names.
+Every figure of the specification is given with its limit, its value, the view it comes from and the
+run that made it. "CI c3ae749" is the clean-clone CI run of ``make check`` at commit c3ae749, whose
+three sign-off runs all ended with SIGNOFF PASS. The extracted row is Magic's extraction of the
+drawn row (capacitance only), simulated with the drawn and extracted search-line drivers and
+pre-driver. The array figures simulate 16 such rows with those drivers, the schematic write and
+word-line drivers, and the wires between the blocks measured on the extracted core. The drawn core
+is Magic's flat extraction of the whole macro.
+
+Every figure holds for the netlist in which the fingers of each device are merged into one
+multi-finger device, where it does not say otherwise. The kit's MOS model gives such a device less
+gate fringe capacitance than the same fingers apart. With every finger simulated as a device of its
+own, as Magic writes the extraction, the whole core's delay at ss and 1.08 V fails the
+specification's 1.5 ns. With every word holding the key, and with ``pre`` and every input driven by
+kit buffers, it is 1.614 ns for the first search after a long precharge at -20 C, 1.561 ns at 85 C
+and 1.526 ns after an all-mismatch search at -20 C, against at most 1.445 ns with the fingers merged
+(runs outside sign-off on the design of CI c3ae749, not kept).
+
+The schematic view is the xschem cell with kit junction areas. The model view is the real-number
+model calibrated at the same corner. The value is the worst over the corners, temperatures and
+mismatch samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +250,9 @@ temperatures and mismatch samples that the row names.
      - extracted row, CI c3ae749
    * - Highest nl when en3 rises in case 6, same runs (project's own row)
      - 0.30 V
-     - 0.235 V
+     - 0.235 V on the row bench
      - sf, sample 7
-     - extracted row, CI c3ae749
+     - extracted row, CI c3ae749. The whole core gives 0.278 V at sf (see Timing over mismatch)
    * - Same at ss and -20 C (project's own row)
      - 0.9 V min
      - 1.016 V
@@ -458,18 +468,30 @@ node. At ss, 1.08 V and -20 C over 20 mismatch samples (CI c3ae749):
      - 1.312 to 1.364 ns
      - 14.3 ps
 
-The replica race is held by the ``en3`` detector: in a word that mismatches in segment 2, ``nl``
-is at most 0.235 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C
+On the row bench, which simulates one extracted row with the other 15 rows as capacitors, the
+replica race is held by the ``en3`` detector. In a word that mismatches in segment 2, ``nl`` is
+at most 0.235 V when ``en3`` rises over the five corners and 20 samples at 1.08 V and 85 C
 (CI c3ae749), and at most 0.254 V at ff and 0.281 V at sf at 1.32 V and 85 C over 20 samples
 (``make crossings`` of the two race crossings on commit c3ae749), against a threshold of the
 ``nl`` device of at least 0.35 V.
+
+In the whole extracted core ``nl`` is higher when ``en3`` rises. With a single mismatch at each of
+bits 4 to 13 in turn, a case 6 word has ``nl`` at 0.278 V at sf, 1.08 V and 85 C, and at 0.367 V
+at sf, 1.32 V and 85 C, above the 0.35 V stated above. The match line holds: it stayed at 1.0 V
+or above at 1.08 V and 85 C, and every flag was right (runs outside sign-off on the design of
+CI c3ae749, mismatch seed 1, not kept).
 
 Energy
 ------
 
 Search energy at tt by supply group, from the search bench (64 random keys against random
 words on 16 extracted rows with the drawn search path, CI c3ae749). The pins are the energy
-that ``pre``, the keys and the write inputs take from their sources.
+that ``pre``, the keys and the write inputs take from the bench's sources, ideal sources behind
+1 kohm. The figure is net of the energy that these sources take back at every falling edge,
+which a logic driver does not return, so the driving logic pays more. Driven by kit buffers
+(sg13g2_buf_2, and sg13g2_buf_4 for ``pre``) at tt, the pins take 0.119 pJ a search, and the
+total stays within a tenth of 2.153 pJ (a run outside sign-off on the design of CI c3ae749, not
+kept).
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +507,7 @@ that ``pre``, the keys and the write inputs take from their sources.
      - 0.003 pJ
    * - Pre-driver with the ``evl`` and ``pch_n`` loads of every row (``vdd_pre``)
      - 0.784 pJ
-   * - Input pins
+   * - Input pins, net of the energy returned to the bench's sources
      - 0.059 pJ
    * - Total
      - 2.153 pJ

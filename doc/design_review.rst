@@ -174,8 +174,8 @@ when ``en3`` rises is at most 0.241 V (sf) at 1.08 V and 85 C over the five corn
 (``make crossings`` at commit 68021bc).
 
 A third review read the drawn row against its schematic, with the stage times of the delay
-bench, and the plan beyond the specification. Its findings were fixed in the design. No limit
-was eased.
+bench, and the plan beyond the specification. Its findings were fixed in the design, except
+R28, which is open. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -324,4 +324,11 @@ was eased.
        aim and stretch rows read, and the model's calibration counts them too.
      - ``search`` energy by group, tests energy-19 to energy-22 and drivers-10 to drivers-12
      - yes
+   * - R28
+     - serious
+     - Merged fingers carry less gate fringe capacitance, so the whole core's delay at ss, 1.08 V
+       is 1.614 ns with every finger apart.
+     - Open. The README and datasheet state every figure for the merged netlist.
+     - none
+     - no
 

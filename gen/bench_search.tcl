@@ -27,8 +27,9 @@ dict for {group net} $deck::core_supplies {
     append groups "group $group i($net) v($net)\n"
 }
 
-# The pins group is what the input sources deliver, their series resistance included, as the
-# logic that drives the macro would pay it. The test inputs are tied to ground and draw nothing.
+# The pins group is the net energy of the input sources, their series resistance included. An
+# ideal source takes energy back at each falling edge, which a logic driver does not, so the
+# driving logic pays more than this group. The test inputs are tied to ground and draw nothing.
 set pins {}
 foreach net [deck::driven_pins] {
     lappend saves ${net}_src v$net#branch

@@ -3,8 +3,11 @@
 #
 # Magic extracts every finger as a device of its own. Fingers with the same gate, bulk, model,
 # length and the same two diffusion nets are written back as one device of ng fingers, with
-# their widths and the junction areas and perimeters on each side summed, which cuts the core
-# benches' simulation time by about a quarter. Capacitors and every other line pass unchanged.
+# their widths and the junction areas and perimeters on each side summed. This cuts the core
+# benches' simulation time by about a quarter, and it also changes their figures: the kit's MOS
+# model divides the gate fringe capacitance (cfrw) by ng, so a merged device has 1/ng of the
+# fringe of its fingers simulated apart, and the merged netlist gives shorter delays than Magic's.
+# Capacitors and every other line pass unchanged.
 
 set geometry {w ad as pd ps}
 set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}

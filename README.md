@@ -177,14 +177,28 @@ port on its metal and the rest as obstruction, and the sign-off tool's LEF check
 | vdd_sl, vdd_wr, vss | straps under the array | Metal4 |
 | vdd_pre | strap at the bottom edge | Metal3 |
 
-The main configuration lists hawcam_row, sl_driver and pre_driver with their layouts, so every
-bench simulates them extracted, with each device's fingers merged. The core netlist
-(build/hawcam_core.spice) stays the level above and takes on each net between the blocks the
-wiring capacitance of the extracted core, less what the extracted row, search-line driver and
-pre-driver already carry on their own ports (meas/core_wires.tcl, build/core_wires.txt, made by
-`make netlists`). The row benches load their pre-driver and search lines with the same wires.
-Before the core was drawn these wires were estimated at 0.2 fF/um. The measured figures are
-those of CI c3ae749 (build/core_wires.txt):
+The main configuration lists hawcam_row, sl_driver and pre_driver with their layouts, so every bench
+simulates them extracted. Magic writes each finger as a device of its own, and gen/merge_fingers.tcl
+joins the fingers that share every net into one multi-finger device before any bench runs. Every
+figure in this README holds for that merged netlist where it does not say otherwise, and the merge
+is not neutral. The kit's MOS model gives a device of ng fingers 1/ng of the gate fringe capacitance
+of the same fingers simulated apart (its cfrw is divided by ng), and the merge makes such devices of
+the replica stack, the NOR stacks and the 20-finger dummy groups on rep and vg. With every finger a
+device of its own, as Magic writes the extraction, the delay deck at ss, 1.08 V and -20 C gives
+1.492 ns in place of 1.335 ns (en3 at 1.127 ns in place of 1.002 ns). The whole extracted core, with
+every word holding the key, and with `pre` and every input driven by kit buffers, gives 1.614 ns for
+the first search after a long precharge at -20 C, 1.561 ns at 85 C and 1.526 ns for a search after
+an all-mismatch search at -20 C, so it fails the specification's 1.5 ns on that netlist. The same
+core with the fingers merged gives at most 1.445 ns. At tt the core gives 0.85 to 0.93 ns with the
+fingers apart and 0.76 to 0.83 ns merged. These runs were made outside signoff on the design of CI
+c3ae749 and were not kept.
+
+The core netlist (build/hawcam_core.spice) stays the level above and takes on each net between the
+blocks the wiring capacitance of the extracted core, less what the extracted row, search-line driver
+and pre-driver already carry on their own ports (meas/core_wires.tcl, build/core_wires.txt, made by
+`make netlists`). The row benches load their pre-driver and search lines with the same wires. Before
+the core was drawn these wires were estimated at 0.2 fF/um. The measured figures are those of CI
+c3ae749 (build/core_wires.txt):
 
 | net | estimated (fF) | measured (fF) | where the wire runs |
 |---|---|---|---|
@@ -343,15 +357,16 @@ every own value and every flipped bit, and passes on a clean core.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make check` at commit c3ae749 (CI
-c3ae749), in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and
-signoff/hawcam_core.toml all ended with SIGNOFF PASS. The rows that the specification sets on
-the extracted row simulate the drawn row, extracted by Magic with capacitance only and with each
-device's fingers merged into one, with the drawn and extracted search-line drivers and
-pre-driver. The array rows simulate 16 such rows with those drivers, the schematic write and
-word-line drivers and the wires measured on the extracted core. The core's own row simulates the
-whole drawn core, extracted flat. The worst value over the corners, temperatures and mismatch
-samples of each row is given.
+Every figure below comes from the clean-clone CI run of `make check` at commit c3ae749 (CI c3ae749),
+in which `signoff run` of signoff/hawcam.toml, signoff/hawcam_row.toml and signoff/hawcam_core.toml
+all ended with SIGNOFF PASS. The rows that the specification sets on the extracted row simulate the
+drawn row, extracted by Magic with capacitance only and with each device's fingers merged into one,
+with the drawn and extracted search-line drivers and pre-driver. That merge lowers the gate fringe
+capacitance, and with every finger a device of its own the whole core's delay at ss and 1.08 V fails
+the 1.5 ns row (see The drawn core). The array rows simulate 16 such rows with those drivers, the
+schematic write and word-line drivers and the wires measured on the extracted core. The core's own
+row simulates the whole drawn core, extracted flat. The worst value over the corners, temperatures
+and mismatch samples of each row is given.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
@@ -364,7 +379,7 @@ samples of each row is given.
 | same, without mismatch (project's aim) | at most 1.3 ns | 1.335 ns, missed | ss, -20 C | extracted row with extracted drivers |
 | lowest nl of the matching word before its flag rises, ss, -20 C (project's aim) | at least 0.95 V | 0.899 V, missed | ss, -20 C | extracted row with extracted drivers |
 | lowest final match line, one mismatched bit, 5 ns evaluate (5 corners, 20 samples, 85 C, 1.08 V) | at least 0.9 V | 1.006 V | fs, sample 10 | extracted row with extracted pre-driver |
-| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.235 V | sf, sample 7 | extracted row with extracted pre-driver |
+| highest nl when en3 rises in case 6, same runs (project's own, `race`) | at most 0.30 V | 0.235 V on the row bench (0.278 V in the whole core at sf, outside signoff, see below) | sf, sample 7 | extracted row with extracted pre-driver |
 | same row at ss and -20 C (`ml_hold_cold`, 20 samples) | at least 0.9 V | 1.016 V | sample 10 | extracted row with extracted pre-driver |
 | wrong flags of the checkerboard and its inverse, tt | at most 0 | 0 | tt | 16 extracted rows, drivers as the diagram names them |
 | same, every corner | at most 0 | 0 | every corner | 16 extracted rows, drivers as the diagram names them |
@@ -407,6 +422,15 @@ case 6 search, where nl must already have turned the match-line stack's nl devic
 in ngspice outside the benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row
 `race` holds it to 0.30 V, 50 mV under the lowest of them, and reads it from the same runs.
 
+These are figures of the row bench, which simulates one row with the other 15 as capacitors. In
+the whole extracted core nl is higher when en3 rises. With a single NOR mismatch at each of bits
+4 to 13 in turn over consecutive searches, a case 6 word has nl at 0.278 V at sf, 1.08 V and
+85 C, and at 0.367 V at sf, 1.32 V and 85 C, above 0.35 V, the lowest of those thresholds
+(mismatch seed 1 in both). The match line stayed at 1.0 V or above at 1.08 V and 85 C, and every
+flag was right. With every finger a device of its own the same cases give 0.272 V and 0.313 V
+(0.322 V without mismatch). These runs were made outside signoff on the design of CI c3ae749 and
+were not kept.
+
 ### Margin over mismatch
 
 The delay bench prints the time of each stage from the falling edge of `pre`, at the 50 % crossing
@@ -436,12 +460,17 @@ brought the nominal delay to 1.245 ns but raised the search energy to 2.73 pJ, a
 
 ### Energy on the drawn core
 
-The search bench feeds four groups of the core from supplies of their own and counts the pins
-as a fifth group: the energy that `pre`, the 16 keys and the write inputs take from the bench's
-sources over the same searches, each source's current times its own voltage, integrated over
-every counted search (meas/energy.tcl). The pins count in the total that `search_energy` and its
-aim and stretch rows read. At tt, before the energy work (`signoff sim` of `search` on commit
-99ca66a, the drawn core with the pins counted, not kept) and after it (CI c3ae749):
+The search bench feeds four groups of the core from supplies of their own and counts the pins as a
+fifth group: the energy that `pre`, the 16 keys and the write inputs take from the bench's sources
+over the same searches, each source's current times its own voltage, integrated over every counted
+search (meas/energy.tcl). The pins count in the total that `search_energy` and its aim and stretch
+rows read. Their figure is net of the energy that these ideal sources behind 1 kohm take back at
+every falling edge, which a logic driver does not return, so the driving logic pays more. Driven by
+kit buffers (sg13g2_buf_2, and sg13g2_buf_4 for `pre`) at tt, over 64 random keys against random
+words, the pins take 0.119 pJ a search (the buffers' supply less that of an identical unloaded set),
+and the total stays within a tenth of 2.153 pJ (a run outside signoff on the design of CI c3ae749,
+not kept). At tt, before the energy work (`signoff sim` of `search` on commit 99ca66a, the drawn
+core with the pins counted, not kept) and after it (CI c3ae749):
 
 | group | before (pJ) | after (pJ) |
 |---|---|---|
@@ -521,19 +550,19 @@ and the script now runs it at the ff crossing only.
 | sf at the high and cold ends | sf, 1.32 V, -20 C | | | | | | 0 | 0 | not run |
 
 Every row held at every crossing that ran. The design changes of the energy work (the segment 3
-footer, the flag latch on `evl_b` and the en3 detector on `rep`) came after that run, and only
-the two race crossings at 1.32 V were run again, on commit c3ae749 with `tclsh gen/crossings.tcl
-8 race_fast_high_hot race_sf_high_hot` (2.6 minutes of wall time, 17.4 processor minutes): nl
-at the en3 rise is at most 0.254 V at ff and 0.281 V at sf over 20 samples, with the lowest
-match line 1.228 and 1.233 V. The other crossings were not run on that design. nl stays at least
-96 mV under the nl device's threshold at ff, 1.32 V and 85 C (0.35 V), and 159 mV under it at sf
-there (0.44 V). Before the
-en3 detector was made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings`
-at commit b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its
-20 samples with a time step too small at the `pre` pin (commit cef612d). The row benches shunt
-every node with 1 Tohm since, and the case stands as the row `ml_hold_cold` of
-signoff/hawcam.toml. The whole of `make crossings` took 31 minutes of wall time on 8 cores. Its
-processor time was not measured.
+footer, the flag latch on `evl_b` and the en3 detector on `rep`) came after that run, and only the
+two race crossings at 1.32 V were run again, on commit c3ae749 with `tclsh gen/crossings.tcl 8
+race_fast_high_hot race_sf_high_hot` (2.6 minutes of wall time, 17.4 processor minutes): nl at the
+en3 rise is at most 0.254 V at ff and 0.281 V at sf over 20 samples, with the lowest match line
+1.228 and 1.233 V. The other crossings were not run on that design. On this row bench nl stays at
+least 96 mV under the nl device's threshold at ff, 1.32 V and 85 C (0.35 V), and 159 mV under it at
+sf there (0.44 V). In the whole core nl reaches 0.367 V at sf, 1.32 V and 85 C (see Results). Before
+the en3 detector was made to trip low, nl stood at up to 0.408 V at ff and 1.32 V (`make crossings`
+at commit b3b3b8f), above that threshold. The slow and cold `ml_hold` once stopped in one of its 20
+samples with a time step too small at the `pre` pin (commit cef612d). The row benches shunt every
+node with 1 Tohm since, and the case stands as the row `ml_hold_cold` of signoff/hawcam.toml. The
+whole of `make crossings` took 31 minutes of wall time on 8 cores. Its processor time was not
+measured.
 
 ## Tools
 
@@ -659,4 +688,4 @@ The long command benches come first in signoff/hawcam.toml, so that they start e
 many short row runs fill the cores at the end. Each command bench runs its decks side by side,
 each on one thread in its own folder. The core decks simulate the extracted rows with each
 device's fingers merged, 208 devices a row against 345 in Magic's netlist, which makes them about
-a quarter faster.
+a quarter faster and also lowers their delay (see The drawn core).

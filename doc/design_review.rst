@@ -272,9 +272,10 @@ R28, which is open. No limit was eased.
        bench runs four decks instead of eight and the configurations run side by side. The CI
        cost table in the README gives each bench's processor time before and after. With the
        drawn core alone the processor time was over its budget (CI e521acd, 224.1 minutes);
-       after the energy work, whose rows have fewer devices, it is under it.
-     - Held: CI c3ae749 took 160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
-       against 200 and 30 (README, Simulation cost)
+       after the energy work, whose rows have fewer devices, it was under it in CI c3ae749.
+     - Held in CI c3ae749 (160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
+       against 200 and 30). Not held in CI 6b06c0f, on the same benches on a slower machine
+       (235.9 and 30.8 minutes, README, Simulation cost)
      - yes
    * - R23
      - serious

@@ -641,19 +641,19 @@ time, from the first to the last file of its folder, which includes time spent w
 while the machine is oversubscribed, so they overstate the processor time. The totals are those
 of `make check` (user and system time of `/usr/bin/time`).
 
-| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI e521acd (min) | CI c3ae749 (min) |
-|---|---|---|---|---|---|
-| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | 62.7 | 49.9 |
-| pattern | 10 decks | 50.4 | 57.9 | 56.7 | 39.9 |
-| selftest and selftest_fault | 6 | 37.7 | 41.8 | 44.9 | 31.0 |
-| search | 8 decks, then 4 | 32.2 | 27.6 | 25.6 | 16.6 |
-| model | 20 decks | 15.6 | 18.5 | 17.3 | 11.3 |
-| delay | 22 | 10.0 | 10.1 | 11.7 | 7.7 |
-| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | 4.9 | 4.1 |
-| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | 1.7 | 1.4 (word_cases runs) |
-| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | 13.1 | 9.2 |
-| whole `make check`, processor time | | 200.5 | 227.1 | 224.1 | 160.9 |
-| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | 29.4 | 21.0 |
+| bench | runs | CI ebba3a1, before (min) | CI ae08cb8 (min) | CI e521acd (min) | CI c3ae749 (min) | CI 6b06c0f (min) |
+|---|---|---|---|---|---|---|
+| ml_hold (`ml_hold`, `race`, `ml_hold_cold`) | 120 | 53.0 | 66.0 | 62.7 | 49.9 | 83.2 |
+| pattern | 10 decks | 50.4 | 57.9 | 56.7 | 39.9 | 55.5 |
+| selftest and selftest_fault | 6 | 37.7 | 41.8 | 44.9 | 31.0 | 39.8 |
+| search | 8 decks, then 4 | 32.2 | 27.6 | 25.6 | 16.6 | 22.9 |
+| model | 20 decks | 15.6 | 18.5 | 17.3 | 11.3 | 15.9 |
+| delay | 22 | 10.0 | 10.1 | 11.7 | 7.7 | 12.1 |
+| word_cases, snm, flow, logic | 107 | 3.9 | 6.1 | 4.9 | 4.1 | 6.3 |
+| hawcam_row configuration (DRC, LVS, word_cases at 3 corners, fault) | 3 | 0.9 | 2.4 | 1.7 | 1.4 (word_cases runs) | 2.4 |
+| hawcam_core configuration: `core_cases` at 3 corners | 3 | | 13.6 | 13.1 | 9.2 | 15.6 |
+| whole `make check`, processor time | | 200.5 | 227.1 | 224.1 | 160.9 | 235.9 |
+| whole `make check`, wall time on 8 cores | | 26.8 | 30.0 | 29.4 | 21.0 | 30.8 |
 
 CI ebba3a1 is a clean-clone run of the commit before the core was drawn, made to measure the
 benches first (1610.0 s wall, 11970.6 s user and 56.8 s system). CI e521acd is the clean-clone
@@ -663,18 +663,28 @@ the energy work (1262.6 s wall, 9601.5 s user and 51.7 s system), green, with th
 configurations SIGNOFF PASS: 160.9 processor minutes and 21.0 minutes of wall time on 8 cores,
 39 minutes and 9 minutes under the budget. A second clean-clone run at b441303, which changes
 only the documents, gave every figure the same in 172.5 processor minutes and 22.6 minutes of
-wall time (1358.8 s wall, 10293.7 s user and 58.4 s system), 7 % more on the same benches. With
-the 10 % that whole-run figures vary on one commit here (192.6 to 211.8 minutes for the same
-benches before the core was drawn), it stays under 190 processor minutes. A 2-core machine would need about 80 minutes for the processor time
-alone, inside the 2 hours at which CI stops; that is an estimate from these figures and was not
-run.
+wall time (1358.8 s wall, 10293.7 s user and 58.4 s system), 7 % more on the same benches.
+
+CI 6b06c0f is a third clean-clone run (`CI=true`, empty HOME), on a commit that changes only
+documents and comments since c3ae749. It gave every figure the same, with the three
+configurations SIGNOFF PASS, but took 235.9 processor minutes and 30.8 minutes of wall time
+(1848.65 s wall, 14079.95 s user and 72.13 s system), over both budgets. Each command bench took
+about 1.39 times its processor time of CI c3ae749, far beyond the 10 % that whole-run figures
+vary on one commit (192.6 to 211.8 minutes for the same benches before the core was drawn). One
+pattern deck of that run (tt, first part) took 348.7 s of processor time when run again alone on
+the idle machine, against 329.6 s inside CI, so the rise is the speed of the machine that ran it
+and not the load of the run. On a machine of that speed the budget is not held. A 2-core machine
+of that speed would need about 118 minutes for the processor time alone, close to the 2 hours at
+which CI stops, an estimate from these figures that was not run. No gate was eased, and no deck
+was cut for this run.
 
 The benches got cheaper without any deck being cut: every row has fewer devices and nodes (the
 `lat` inverter, the en3 detector's NOR input and the latch's clocked pull-down and keeper clock
 are gone: 208 devices a row after the finger merge, 211 before), the core decks skip the plain Newton steps of
 their operating point (`noopiter`, which gave byte-identical records of a pattern deck at tt),
-and the row decks start every cell at 0. How much each of these took was not measured apart,
-and part of the drop may be the machine's own spread.
+and the row decks start every cell at 0. How much each of these took was not measured apart.
+CI 6b06c0f, on the benches of CI c3ae749, took more than CI e521acd, so much of the drop from
+224.1 to 160.9 minutes may be the speed of the machine rather than the benches.
 
 Cheaper decks were tried and not kept, because each moved a figure that the bench reads: the
 delay deck without its opening write (12 ps less delay, see doc/failures.rst), the delay deck at

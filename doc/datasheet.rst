@@ -208,7 +208,8 @@ own, as Magic writes the extraction, the whole core's delay at ss and 1.08 V fai
 specification's 1.5 ns. With every word holding the key, and with ``pre`` and every input driven by
 kit buffers, it is 1.614 ns for the first search after a long precharge at -20 C, 1.561 ns at 85 C
 and 1.526 ns after an all-mismatch search at -20 C, against at most 1.445 ns with the fingers merged
-(runs outside sign-off on the design of CI c3ae749, not kept).
+(runs of the extracted core outside sign-off on the design of CI c3ae749, without the mismatch
+samples, not kept).
 
 The schematic view is the xschem cell with kit junction areas. The model view is the real-number
 model calibrated at the same corner. The value is the worst over the corners, temperatures and
@@ -479,7 +480,7 @@ In the whole extracted core ``nl`` is higher when ``en3`` rises. With a single m
 bits 4 to 13 in turn, a case 6 word has ``nl`` at 0.278 V at sf, 1.08 V and 85 C, and at 0.367 V
 at sf, 1.32 V and 85 C, above the 0.35 V stated above. The match line holds: it stayed at 1.0 V
 or above at 1.08 V and 85 C, and every flag was right (runs outside sign-off on the design of
-CI c3ae749, mismatch seed 1, not kept).
+CI c3ae749, mismatch seed 1 alone, not kept).
 
 Energy
 ------
@@ -490,8 +491,8 @@ that ``pre``, the keys and the write inputs take from the bench's sources, ideal
 1 kohm. The figure is net of the energy that these sources take back at every falling edge,
 which a logic driver does not return, so the driving logic pays more. Driven by kit buffers
 (sg13g2_buf_2, and sg13g2_buf_4 for ``pre``) at tt, the pins take 0.119 pJ a search, and the
-total stays within a tenth of 2.153 pJ (a run outside sign-off on the design of CI c3ae749, not
-kept).
+total stays within a tenth of 2.153 pJ (a run of the extracted view outside sign-off on the design
+of CI c3ae749, not kept).
 
 .. list-table::
    :header-rows: 1

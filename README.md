@@ -184,14 +184,14 @@ figure in this README holds for that merged netlist where it does not say otherw
 is not neutral. The kit's MOS model gives a device of ng fingers 1/ng of the gate fringe capacitance
 of the same fingers simulated apart (its cfrw is divided by ng), and the merge makes such devices of
 the replica stack, the NOR stacks and the 20-finger dummy groups on rep and vg. With every finger a
-device of its own, as Magic writes the extraction, the delay deck at ss, 1.08 V and -20 C gives
-1.492 ns in place of 1.335 ns (en3 at 1.127 ns in place of 1.002 ns). The whole extracted core, with
-every word holding the key, and with `pre` and every input driven by kit buffers, gives 1.614 ns for
-the first search after a long precharge at -20 C, 1.561 ns at 85 C and 1.526 ns for a search after
-an all-mismatch search at -20 C, so it fails the specification's 1.5 ns on that netlist. The same
-core with the fingers merged gives at most 1.445 ns. At tt the core gives 0.85 to 0.93 ns with the
-fingers apart and 0.76 to 0.83 ns merged. These runs were made outside signoff on the design of CI
-c3ae749 and were not kept.
+device of its own, as Magic writes the extraction, the delay deck (extracted row and drivers) at ss,
+1.08 V and -20 C gives 1.492 ns in place of 1.335 ns (en3 at 1.127 ns in place of 1.002 ns). The
+whole extracted core, with every word holding the key, and with `pre` and every input driven by kit
+buffers, gives 1.614 ns for the first search after a long precharge at -20 C, 1.561 ns at 85 C and
+1.526 ns for a search after an all-mismatch search at -20 C, so it fails the specification's 1.5 ns
+on that netlist. The same core with the fingers merged gives at most 1.445 ns. At tt the core gives
+0.85 to 0.93 ns with the fingers apart and 0.76 to 0.83 ns merged. These runs were made outside
+signoff on the design of CI c3ae749, without the mismatch samples, and were not kept.
 
 The core netlist (build/hawcam_core.spice) stays the level above and takes on each net between the
 blocks the wiring capacitance of the extracted core, less what the extracted row, search-line driver
@@ -422,14 +422,14 @@ case 6 search, where nl must already have turned the match-line stack's nl devic
 in ngspice outside the benches and not kept) of 0.41, 0.48, 0.35, 0.44 and 0.38 V. The row
 `race` holds it to 0.30 V, 50 mV under the lowest of them, and reads it from the same runs.
 
-These are figures of the row bench, which simulates one row with the other 15 as capacitors. In
-the whole extracted core nl is higher when en3 rises. With a single NOR mismatch at each of bits
-4 to 13 in turn over consecutive searches, a case 6 word has nl at 0.278 V at sf, 1.08 V and
-85 C, and at 0.367 V at sf, 1.32 V and 85 C, above 0.35 V, the lowest of those thresholds
-(mismatch seed 1 in both). The match line stayed at 1.0 V or above at 1.08 V and 85 C, and every
-flag was right. With every finger a device of its own the same cases give 0.272 V and 0.313 V
-(0.322 V without mismatch). These runs were made outside signoff on the design of CI c3ae749 and
-were not kept.
+These are figures of the row bench, which simulates one row with the other 15 as capacitors. In the
+whole extracted core nl is higher when en3 rises. With a single NOR mismatch at each of bits 4 to 13
+in turn over consecutive searches, a case 6 word has nl at 0.278 V at sf, 1.08 V and 85 C, and at
+0.367 V at sf, 1.32 V and 85 C, above 0.35 V, the lowest of those thresholds (mismatch seed 1 in
+both, not run over the other samples). The match line stayed at 1.0 V or above at 1.08 V and 85 C,
+and every flag was right. With every finger a device of its own the same cases give 0.272 V and
+0.313 V (0.322 V without mismatch). These runs were made outside signoff on the design of CI c3ae749
+and were not kept.
 
 ### Margin over mismatch
 
@@ -468,9 +468,9 @@ rows read. Their figure is net of the energy that these ideal sources behind 1 k
 every falling edge, which a logic driver does not return, so the driving logic pays more. Driven by
 kit buffers (sg13g2_buf_2, and sg13g2_buf_4 for `pre`) at tt, over 64 random keys against random
 words, the pins take 0.119 pJ a search (the buffers' supply less that of an identical unloaded set),
-and the total stays within a tenth of 2.153 pJ (a run outside signoff on the design of CI c3ae749,
-not kept). At tt, before the energy work (`signoff sim` of `search` on commit 99ca66a, the drawn
-core with the pins counted, not kept) and after it (CI c3ae749):
+and the total stays within a tenth of 2.153 pJ (a run of the extracted view outside signoff on the
+design of CI c3ae749, not kept). At tt, before the energy work (`signoff sim` of `search` on commit
+99ca66a, the drawn core with the pins counted, not kept) and after it (CI c3ae749):
 
 | group | before (pJ) | after (pJ) |
 |---|---|---|
